@@ -1,0 +1,32 @@
+* selkie-probe channel: small-signal response at every tune code
+
+.param vdd=1.8 vref=0.6
+.param code=0
+
+Vsrc src 0 dc 0 ac 1
+.include benches/channel_fixture.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* sweep of the tune codes
+* Each code writes its operating point to dc.data and its response to
+* ac_CODE.data, from which the post script takes every figure.
+echo "code vout vtune tail_vds" > dc.data
+let k = 0
+while k < 32
+  alterparam code = $&k
+  reset
+  op
+  let tail_vds = v(vdd) - v(xch.xota.tail)
+  echo "$&k $&v(out) $&v(vtune) $&tail_vds" >> dc.data
+  ac dec 20 0.1 1meg
+  set fname = "ac_{$&k}.data"
+  wrdata $fname v(out)
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,49 @@
+* ----------------------------------------------------------------------------
+* channel_fixture.spice   one channel driven as the chip drives it
+* ----------------------------------------------------------------------------
+* The deck sets vin_dc and the source line Vsrc (node src).
+
+* tune code bits
+.param b0 = {code - 2*floor(code/2)}
+.param b1 = {floor(code/2) - 2*floor(code/4)}
+.param b2 = {floor(code/4) - 2*floor(code/8)}
+.param b3 = {floor(code/8) - 2*floor(code/16)}
+.param b4 = {floor(code/16) - 2*floor(code/32)}
+
+* supplies and references
+Vdd    vdd     0  {vdd}
+Vvref  vrefs   0  {vref}
+Rvref  vrefs   vref 100
+Ibias  ibias   0  1u
+Ribias ibias   0  100meg
+
+* tune bits through 1 kOhm
+Vt0 t0s 0 {vdd*b0}
+Vt1 t1s 0 {vdd*b1}
+Vt2 t2s 0 {vdd*b2}
+Vt3 t3s 0 {vdd*b3}
+Vt4 t4s 0 {vdd*b4}
+Rt0 t0s tune0 1k
+Rt1 t1s tune1 1k
+Rt2 t2s tune2 1k
+Rt3 t3s tune3 1k
+Rt4 t4s tune4 1k
+
+* electrode
+* Its resistance is left noiseless: the binding noise figure excludes it.
+Rel   src  el   10k  noisy=0
+Cel   el   in   2n
+Rell  el   in   100meg noisy=0
+
+* device under test
+Xch   vdd 0 in out vref vtune vbp vbn channel
+Xdac  vdd 0 vref tune0 tune1 tune2 tune3 tune4 vbp vtune tune_dac
+Xbias vdd 0 ibias vbp vbn bias
+
+* next stage
+* The channel's mux4 input is switched on into the bus, which carries the
+* buffer's input, so the output sees its heaviest load.
+Xmux   vdd 0 out vref vref vref en0 enoff enoff enoff bus mux4
+Ren0   vdd   en0   1k
+Renoff enoff 0     1k
+Cbus   bus   0     0.2p

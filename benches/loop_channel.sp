@@ -1,0 +1,38 @@
+* selkie-probe channel: phase margin of the feedback loop
+
+.param vdd=1.8 vref=0.6
+.param code=0
+
+Vsrc src 0 dc 0 ac 1
+.include benches/channel_fixture.spice
+.include benches/nearest_10hz.spice
+
+.control
+set num_threads=1
+
+* The loop closes inside the channel cell, so it is driven from VREF with
+* the electrode at AC ground. The summing node then carries only the fed-back
+* signal, and the return ratio is v(sum) / (v(vref) - v(sum)). Coupling
+* from VREF through the input pair's gate capacitance into the summing
+* node is below 2% of the loop gain at crossover.
+if best_code lt 0
+  echo "no tune code gives an output DC within 0.45 to 0.85 V"
+  quit 1
+end
+op
+let vout_dc = v(out)
+echo "code = $&best_code"
+echo "vout_v = $&vout_dc"
+
+alter @vsrc[acmag] = 0
+alter @vvref[acmag] = 1
+ac dec 40 10 100meg
+let loop = v(xch.sum) / (v(vref) - v(xch.sum))
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac ugf_hz when loop_db=0 fall=last
+meas ac loop_phase_deg find loop_deg at=ugf_hz
+let pm = 180 + loop_phase_deg
+echo "pm_deg = $&pm"
+.endc
+.end

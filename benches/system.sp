@@ -1,0 +1,108 @@
+* selkie-probe whole circuit: four channels multiplexed onto the lead
+
+.param vdd=1.8 vref=0.6
+.param code=8
+.param amp=1m ramp=0.5m
+.param fa=1k fb=1.5k
+.param tclk=1.041667u
+.param tstart=0.5m tstop=2.5m
+
+.include cells/selkie.spice
+
+* supplies and references
+Vdd    vdd    0  {vdd}
+Vvref  vrefs  0  {vref}
+Rvref  vrefs  vref 100
+Ibias  ibias  0  1u
+Ribias ibias  0  100meg
+
+* tune bits through 1 kOhm
+.param b0 = {code - 2*floor(code/2)}
+.param b1 = {floor(code/2) - 2*floor(code/4)}
+.param b2 = {floor(code/4) - 2*floor(code/8)}
+.param b3 = {floor(code/8) - 2*floor(code/16)}
+.param b4 = {floor(code/16) - 2*floor(code/32)}
+Vt0 t0s 0 {vdd*b0}
+Vt1 t1s 0 {vdd*b1}
+Vt2 t2s 0 {vdd*b2}
+Vt3 t3s 0 {vdd*b3}
+Vt4 t4s 0 {vdd*b4}
+Rt0 t0s tune0 1k
+Rt1 t1s tune1 1k
+Rt2 t2s tune2 1k
+Rt3 t3s tune3 1k
+Rt4 t4s tune4 1k
+
+* tones
+* 1 kHz on channels 0 and 2 and 1.5 kHz on 1 and 3, each pair in
+* quadrature, ramped in over 0.5 ms so the high-pass start-up stays small.
+Bs0 src0 0 v = {amp} * min(time/{ramp}, 1) * sin(2*pi*{fa}*time)
+Bs1 src1 0 v = {amp} * min(time/{ramp}, 1) * sin(2*pi*{fb}*time)
+Bs2 src2 0 v = {amp} * min(time/{ramp}, 1) * cos(2*pi*{fa}*time)
+Bs3 src3 0 v = {amp} * min(time/{ramp}, 1) * cos(2*pi*{fb}*time)
+
+* electrodes
+Rel0 src0 el0 10k
+Rel1 src1 el1 10k
+Rel2 src2 el2 10k
+Rel3 src3 el3 10k
+Cel0 el0 in0 2n
+Cel1 el1 in1 2n
+Cel2 el2 in2 2n
+Cel3 el3 in3 2n
+Rll0 el0 in0 100meg
+Rll1 el1 in1 100meg
+Rll2 el2 in2 100meg
+Rll3 el3 in3 100meg
+
+* clock and reset, 5 ns edges through 100 Ohm
+Vclk  clks  0 pulse(0 {vdd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})
+Vrst  rsts  0 pwl(0 0 3u 0 3.005u {vdd})
+Rclk  clks  clk   100
+Rrst  rsts  rst_n 100
+Cclk  clk   0 5f
+Crst  rst_n 0 5f
+
+* sequencer
+* Thresholds at half the supply. The bridges stand for the flip-flops:
+* 0.35 ns from clock to output and 0.15 ns output edges.
+aclkin [rst_n clk] [drst_n dclk] seq_in
+.model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.35n fall_delay=0.35n
+aseq [drst_n dclk] [dsync den3 den2 den1 den0] seq
+.model seq d_cosim simulation="$ROOT/build/cosim/selkie_seq_cosim.so"
+aseqout [dsync den3 den2 den1 den0] [sync en3 en2 en1 en0] seq_out
+.model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=0.15n t_fall=0.15n
+Csync sync 0 5f
+
+* device under test
+Xip vdd 0 vref ibias in0 in1 in2 in3 tune0 tune1 tune2 tune3 tune4
++ en0 en1 en2 en3 out selkie
+
+* lead
+Clead out 0 10p
+Rlead out 0 1meg
+
+.csparam vdd_v={vdd} vref_v={vref} amp_v={amp} fa_v={fa} fb_v={fb}
+.csparam tstart_v={tstart} tstop_v={tstop}
+
+.control
+set num_threads=1
+option numdgt=12
+save v(out) v(sync) vdd#branch vvref#branch
+tran 5n 2.5m
+
+* power over whole frames
+* The window is 60 frames long, so it holds whole frames at any phase.
+meas tran ivdd  avg i(vdd)   from=0.5m to=2.5m
+meas tran ivref avg i(vvref) from=0.5m to=2.5m
+let power_uw = -(ivdd*vdd_v + ivref*vref_v)*1e6
+echo "power_uw = $&power_uw"
+
+* samples for the post script
+set wr_singlescale
+set wr_vecnames
+wrdata system.data v(out) v(sync)
+echo "tstart tstop amp fa fb vdd" > system.meta
+echo "$&tstart_v $&tstop_v $&amp_v $&fa_v $&fb_v $&vdd_v" >> system.meta
+.endc
+.end

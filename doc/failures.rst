@@ -1,0 +1,120 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst   design failures met, with cause and fix
+.. ----------------------------------------------------------------------------
+
+================
+Design failures
+================
+
+1 Channel
+=========
+
+1.1 Upper cutoff below 7 kHz
+----------------------------
+
+The first OTA, with a Miller capacitor of 64 um by 64 um, gave an upper
+cutoff of 6.96 kHz at tt on the schematic. The tail mirror (w=16) delivered
+3.3 uA instead of 4 uA because its drain-source voltage differs from the
+bias diode's, and the input pair ran at a gm/Id near 22 per volt, so gm1 was
+37 uS. The tail was widened to w=20 (4.1 uA) and the capacitor reduced to
+54 um by 54 um, which gives 9.7 kHz at tt (ac, schematic).
+
+1.2 Stand-in replica off by 3.7 times
+-------------------------------------
+
+While the tune generator was being designed, the channel was driven from a
+stand-in replica whose source voltage was set by the weak-inversion formula.
+The replica at 50 nA sits in moderate inversion, so 0.31 V gave 37.7 Hz
+instead of 10 Hz. The source voltage was searched instead. The product tune
+generator is unaffected because the code map does not depend on the
+replica's inversion level, only on the tap voltage.
+
+1.3 Phase margin bench could not open the loop
+----------------------------------------------
+
+The loop closes inside the channel cell, so no series probe can be placed
+from a bench. A first bench repeated the channel's netlist around a probe,
+which would drift from the cell and could never simulate the extracted
+layout. The bench now drives VREF with the electrode at AC ground and takes
+the return ratio v(sum) / (v(vref) - v(sum)) from the cell as it is. At tt
+the two methods agreed within 2 degrees (89.6 and 91.5 degrees).
+
+1.4 A search that used a measure
+--------------------------------
+
+The first search for the code nearest 10 Hz used a measure of the -3 dB
+point. At codes whose cutoff lies below the sweep the measure fails, and the
+sign-off voids a run in which any measure fails. The search now estimates
+f_lc from the gains at 10 Hz and 1 kHz as a first-order high-pass, which
+cannot fail, and the reported figures still come from the exact -3 dB points
+of the ac post script.
+
+2 Multiplexer and buffer
+========================
+
+2.1 Mirror currents 17% low
+---------------------------
+
+Single wide devices (w=16 and w=40) copying the w=4, l=4 bias diode gave
+17 to 18% less current, because the kit bins the model by width. Every
+mirror on VBP and VBN is now built from repeated w=4, l=4 units.
+
+2.2 Overshoot on the rising step
+--------------------------------
+
+With a 4 uA tail, a 10 uA output source and 5.4 pF of compensation, the
+buffer's output stage could not follow the Miller slew. The first stage
+collapsed and the output overshot by 47 mV (12%). The tail was reduced to
+3 uA, the output source raised to 12 uA and the compensation to 4 pF,
+which leaves 5.7 mV of overshoot at fast_hot only (scratch settling run,
+schematic).
+
+2.3 Input pair near triode at fast_hot
+--------------------------------------
+
+With a standard-threshold nfet mirror the buffer's pair kept only 0.13 V at
+an input of 0.45 V at fast_hot. The mirror and driver are now
+nfet_01v8_lvt, which lowers the first-stage output to 0.40 to 0.50 V and
+leaves the pair 0.23 V.
+
+2.4 Mux gate nearly open at 0.85 V
+----------------------------------
+
+The first transmission gate of standard-threshold devices had about
+200 kOhm of on-resistance at 0.85 V at slow_cold, against a 30 kOhm budget.
+The gates are now nfet_01v8_lvt and pfet_01v8_lvt, at most 11.3 kOhm.
+
+3 Tune generator and bias
+=========================
+
+3.1 Inverter leakage over the VDD budget
+----------------------------------------
+
+Minimum-length inverters (l=0.15) in the switch trees leaked about 21 nA
+each at fast_hot with their input high. At code 31 the generator drew
+155 nA from VDD against its 0.1 uA budget. The inverters are now l=1, and
+the generator draws 49.9 nA at fast_hot (scratch run, schematic).
+
+3.2 Code map steeper than the weak-inversion formula
+----------------------------------------------------
+
+The map f_lc(k) = I_rep exp(-(VREF - T(k))/U_T) / (N U_T 2 pi Cf) does not
+hold exactly in the kit's BSIM4 model. At equal source voltages the stack
+carries 0.72 of I_rep / (2 U_T), and raising the source from T(k) to VREF
+costs 3.4 to 8 times less current than the exponential predicts, because
+the slope factor cancels only in part against the body effect. The channel's
+f_lc is therefore 2.4 to 5.9 times the formula, and a 9.7 mV tap step gives
+1.42, 1.46 and 1.36 per code at tt, slow_cold and fast_hot (ac, schematic).
+The tap span of 0.15 V to 0.46 V below VREF still places the 12 Hz and
+200 Hz codes inside the table at every corner, with spare codes at both
+ends, so it was kept. A model of f_lc against code must take VTUNE and the
+stack's current from simulation, never from the formula.
+
+3.3 VBP filter that filtered nothing
+------------------------------------
+
+The first bias cell described its 62 kOhm and 0.8 pF on VBP as a 1 kHz
+filter. The pole is near 3 MHz, and a 1 kHz pole would need about 200 MOhm,
+which poly cannot give. The parts were kept for what they do, which is to
+hold VBP to VDD through fast supply steps, and the description was
+corrected.

@@ -1,0 +1,68 @@
+# ----------------------------------------------------------------------------
+# codes.py   per-code response of the tune sweep
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass
+
+from .cutoff import band
+from .waveform import MeasurementError, read_columns, read_table
+
+CODES = 32
+OUT_MIN_V = 0.45
+OUT_MAX_V = 0.85
+
+
+@dataclass
+class CodeResult:
+    code: int
+    vout: float
+    vtune: float
+    tail_vds: float
+    gain_db: float = float("nan")
+    flc_hz: float = float("nan")
+    fhc_hz: float = float("nan")
+    railed: bool = False
+    note: str = ""
+
+
+def load_sweep(folder, codes=CODES):
+    """Every code of the sweep. A code whose output DC lies outside the
+    channel's range is marked railed and gets no figures."""
+    dc = read_table(folder / "dc.data", names=["code", "vout", "vtune", "tail_vds"])
+    if len(dc["code"]) != codes:
+        raise MeasurementError(f"dc.data holds {len(dc['code'])} codes, {codes} expected")
+    results = []
+    for index in range(codes):
+        code = int(dc["code"][index])
+        if code != index:
+            raise MeasurementError(f"dc.data row {index + 1} is code {code}, expected {index}")
+        result = CodeResult(code, dc["vout"][index], dc["vtune"][index], dc["tail_vds"][index])
+        if not OUT_MIN_V <= result.vout <= OUT_MAX_V:
+            result.railed = True
+            result.note = f"output DC {result.vout:.3f} V"
+        else:
+            table = _read_ac(folder / f"ac_{code}.data")
+            try:
+                result.gain_db, result.flc_hz, result.fhc_hz = band(*table)
+            except MeasurementError as error:
+                result.railed = True
+                result.note = str(error)
+        results.append(result)
+    return results
+
+
+def _read_ac(path):
+    """wrdata of one complex vector: frequency, real part, imaginary part."""
+    _, data = read_columns(path, names=["frequency", "v(out)", "v(out)"], min_rows=20)
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def usable(results):
+    return {result.code: result.flc_hz for result in results if not result.railed}
+
+
+def print_railed(results):
+    railed = [result for result in results if result.railed]
+    if railed:
+        print("codes left out of the figures:")
+        for result in railed:
+            print(f"  code {result.code}: {result.note}")

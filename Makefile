@@ -30,6 +30,7 @@ $(COSIM_LIB): rtl/selkie_seq.sv rtl/selkie_seq_cosim.sv
 
 lint:
 	verilator --lint-only -Wall --top-module selkie_seq_cosim rtl/selkie_seq.sv rtl/selkie_seq_cosim.sv
+	TMPDIR=/tmp yosys -q -p "read_slang rtl/selkie_seq.sv; synth -top selkie_seq; check -assert"
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,4 +1,7 @@
 * selkie-probe channel: small-signal response at every tune code
+* ----------------------------------------------------------------------------
+* ac.sp            channel response at every tune code
+* ----------------------------------------------------------------------------
 
 .param vdd=1.8 vref=0.6
 .param code=0

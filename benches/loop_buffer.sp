@@ -1,4 +1,7 @@
 * selkie-probe output buffer: loop gain into the lead
+* ----------------------------------------------------------------------------
+* loop_buffer.sp   phase margin of the output buffer
+* ----------------------------------------------------------------------------
 
 .param vdd=1.8 vref=0.6
 

@@ -1,4 +1,7 @@
 * selkie-probe channel: phase margin of the feedback loop
+* ----------------------------------------------------------------------------
+* loop_channel.sp  phase margin of the channel loop
+* ----------------------------------------------------------------------------
 
 .param vdd=1.8 vref=0.6
 .param code=0

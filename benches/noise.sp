@@ -1,4 +1,7 @@
 * selkie-probe channel: input-referred noise at the code nearest 10 Hz
+* ----------------------------------------------------------------------------
+* noise.sp         input-referred noise of one channel
+* ----------------------------------------------------------------------------
 
 .param vdd=1.8 vref=0.6
 .param code=0

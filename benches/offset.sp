@@ -1,4 +1,7 @@
 * selkie-probe channel: untrimmed output offset at the code nearest 10 Hz
+* ----------------------------------------------------------------------------
+* offset.sp        untrimmed output offset of one channel
+* ----------------------------------------------------------------------------
 
 .param vdd=1.8 vref=0.6
 .param code=0

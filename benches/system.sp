@@ -1,6 +1,13 @@
 * selkie-probe whole circuit: four channels multiplexed onto the lead
+* ----------------------------------------------------------------------------
+* system.sp        whole circuit with the sequencer in d_cosim
+* ----------------------------------------------------------------------------
 
 .param vdd=1.8 vref=0.6
+
+* Code 8 lies inside the usable range at every corner (0.5 to 6 Hz); the
+* gain at 1 kHz hardly depends on it, and searching the code would cost a
+* sweep of the whole circuit.
 .param code=8
 .param amp=1m ramp=0.5m
 .param fa=1k fb=1.5k
@@ -9,29 +16,7 @@
 
 .include cells/selkie.spice
 
-* supplies and references
-Vdd    vdd    0  {vdd}
-Vvref  vrefs  0  {vref}
-Rvref  vrefs  vref 100
-Ibias  ibias  0  1u
-Ribias ibias  0  100meg
-
-* tune bits through 1 kOhm
-.param b0 = {code - 2*floor(code/2)}
-.param b1 = {floor(code/2) - 2*floor(code/4)}
-.param b2 = {floor(code/4) - 2*floor(code/8)}
-.param b3 = {floor(code/8) - 2*floor(code/16)}
-.param b4 = {floor(code/16) - 2*floor(code/32)}
-Vt0 t0s 0 {vdd*b0}
-Vt1 t1s 0 {vdd*b1}
-Vt2 t2s 0 {vdd*b2}
-Vt3 t3s 0 {vdd*b3}
-Vt4 t4s 0 {vdd*b4}
-Rt0 t0s tune0 1k
-Rt1 t1s tune1 1k
-Rt2 t2s tune2 1k
-Rt3 t3s tune3 1k
-Rt4 t4s tune4 1k
+.include benches/drive_fixture.spice
 
 * tones
 * 1 kHz on channels 0 and 2 and 1.5 kHz on 1 and 3, each pair in

@@ -1,4 +1,7 @@
 * selkie-probe channel: distortion of a 1 kHz tone on 300 mV of electrode DC
+* ----------------------------------------------------------------------------
+* thd.sp           distortion of one channel on electrode offset
+* ----------------------------------------------------------------------------
 
 .param vdd=1.8 vref=0.6
 .param code=0

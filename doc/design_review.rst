@@ -71,7 +71,8 @@ No limit was eased for any of them.
      - high
      - Input pair of 1000/0.5 um with the 1/f budget met by width.
      - The ac bench prints the tail's drain-source voltage (ac.tail_vds),
-       held to at least 0.1 V by a goal of the configuration.
+       held to at least 0.1 V at every corner by the configuration's own
+       row tail_headroom.
    * - R7
      - nfet flicker noise in strong inversion falls only with length, and a
        4 um mirror adds about 12 uVrms on its own.

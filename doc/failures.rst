@@ -118,3 +118,23 @@ filter. The pole is near 3 MHz, and a 1 kHz pole would need about 200 MOhm,
 which poly cannot give. The parts were kept for what they do, which is to
 hold VBP to VDD through fast supply steps, and the description was
 corrected.
+
+4 Benches
+=========
+
+4.1 System record with repeated time points
+-------------------------------------------
+
+The first system run wrote its waveform with eight significant digits.
+Around clock edges ngspice takes steps of a picosecond, which eight digits
+cannot tell apart at 0.1 ms, so 6448 time points repeated and the post
+script refused the record. The deck now writes twelve digits.
+
+4.2 Short first frame after reset
+---------------------------------
+
+SYNC first rises one clock after reset is released, when the counter
+reaches phase 1 of channel 0, and every later rise comes at phase 0. The
+first frame is therefore one clock short, and the post script's check that
+SYNC is periodic failed on it. Frames that end before the analysis window
+are now left out, and a test holds a short first frame.

@@ -6,6 +6,7 @@ import numpy as np
 from .waveform import MeasurementError
 
 MID_HZ = 1e3
+FLAT_DB = 1.0
 
 
 def _log_interp(x, xs, ys):
@@ -27,8 +28,13 @@ def _crossing(freq, level, target, rising):
     return 10 ** (f0 + (target - l0) * (f1 - f0) / (l1 - l0))
 
 
-def band(freq, real, imag, mid_hz=MID_HZ):
-    """Gain at mid_hz in dB and the lower and upper -3 dB points against it."""
+def band(freq, real, imag, mid_hz=MID_HZ, flat_db=FLAT_DB):
+    """Gain at mid_hz in dB and the lower and upper -3 dB points against it.
+
+    The points are only cutoffs while mid_hz lies in the pass band, so a
+    response whose peak stands more than flat_db above its gain at mid_hz
+    is refused.
+    """
     freq = np.asarray(freq, dtype=float)
     if freq.size < 3 or np.any(np.diff(freq) <= 0):
         raise MeasurementError("frequency axis must rise strictly")
@@ -39,6 +45,9 @@ def band(freq, real, imag, mid_hz=MID_HZ):
         raise MeasurementError("response has a zero magnitude")
     level = 20 * np.log10(magnitude)
     gain_db = float(_log_interp(mid_hz, freq, level))
+    if level.max() - gain_db > flat_db:
+        raise MeasurementError(
+            f"gain at {mid_hz:g} Hz lies {level.max() - gain_db:.2f} dB below the peak, outside the pass band")
     target = gain_db - 10 * np.log10(2)
 
     below = freq <= mid_hz

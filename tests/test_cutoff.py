@@ -90,3 +90,14 @@ def test_tune_step_outside_the_range_is_not_judged():
     flc[0] = flc[1] / 3.0
     _, _, step = tune_figures(flc)
     assert step == pytest.approx(1.4)
+
+
+def test_band_that_has_moved_past_1_khz_fails():
+    with pytest.raises(MeasurementError, match="pass band"):
+        band(FREQ, *bandpass(FREQ, 100.0, 900.0, 10e3))
+
+
+def test_band_just_inside_the_flat_limit():
+    gain, low, _ = band(FREQ, *bandpass(FREQ, 100.0, 400.0, 10e3))
+    _, expected_low, _ = exact_band(100.0, 400.0, 10e3)
+    assert low == pytest.approx(expected_low, rel=0.01)

@@ -52,13 +52,34 @@ def test_railed_codes_are_left_out(tmp_path, monkeypatch, capsys):
 
 
 def test_tune_report(tmp_path, monkeypatch, capsys):
-    sweep_folder(tmp_path, lambda code: 4.0 * 1.35 ** code)
+    sweep_folder(tmp_path, lambda code: 1.0 * 1.2 ** code)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     tune_report.main()
     values = figures(capsys.readouterr().out)
-    assert values["flc_low_hz"][0] == pytest.approx(exact_band(99.0, 4.0, 9e3)[1], rel=0.01)
-    assert values["flc_high_hz"][0] == pytest.approx(exact_band(99.0, 4.0 * 1.35 ** 31, 9e3)[1], rel=0.01)
-    assert values["step_ratio"][0] == pytest.approx(1.35, rel=0.02)
+    assert values["flc_low_hz"][0] == pytest.approx(exact_band(99.0, 1.0, 9e3)[1], rel=0.01)
+    assert values["flc_high_hz"][0] == pytest.approx(exact_band(99.0, 1.2 ** 31, 9e3)[1], rel=0.01)
+    assert values["step_ratio"][0] == pytest.approx(1.2, rel=0.02)
+
+
+def test_codes_past_the_pass_band_are_left_out(tmp_path, monkeypatch, capsys):
+    # steps of 1.6 keep every code well clear of the 1 dB boundary
+    sweep_folder(tmp_path, lambda code: 4.0 * 1.6 ** code)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    tune_report.main()
+    output = capsys.readouterr().out
+    assert "code 31: gain at 1000 Hz lies" in output
+
+    last = max(code for code in range(32) if peak_drop_db(4.0 * 1.6 ** code) <= 1.0)
+    assert last == 10
+    assert figures(output)["flc_high_hz"][0] == pytest.approx(exact_band(99.0, 4.0 * 1.6 ** last, 9e3)[1], rel=0.01)
+
+
+def peak_drop_db(f_low):
+    """How far the 1 kHz gain lies below the peak, on a dense grid."""
+    dense = np.logspace(-1, 6, 20001)
+    level = 20 * np.log10(np.hypot(*bandpass(dense, 99.0, f_low, 9e3)))
+    mid = 20 * np.log10(np.hypot(*bandpass([1e3], 99.0, f_low, 9e3)))[0]
+    return level.max() - mid
 
 
 def test_missing_ac_file_fails(tmp_path, monkeypatch):

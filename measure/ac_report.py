@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import sys
 
-from .codes import load_sweep, print_railed, usable
+from .codes import load_sweep, print_left_out, usable
 from .cutoff import nearest_code
 from .waveform import MeasurementError, figure, run_folder
 
@@ -12,7 +12,7 @@ TARGET_HZ = 10.0
 
 def main():
     results = load_sweep(run_folder())
-    print_railed(results)
+    print_left_out(results)
     code = nearest_code(usable(results), TARGET_HZ)
     chosen = results[code]
     figure("code", code)

@@ -20,13 +20,13 @@ class CodeResult:
     gain_db: float = float("nan")
     flc_hz: float = float("nan")
     fhc_hz: float = float("nan")
-    railed: bool = False
+    left_out: bool = False
     note: str = ""
 
 
 def load_sweep(folder, codes=CODES):
     """Every code of the sweep. A code whose output DC lies outside the
-    channel's range is marked railed and gets no figures."""
+    channel's range, or whose response gives no cutoffs, is left out."""
     dc = read_table(folder / "dc.data", names=["code", "vout", "vtune", "tail_vds"])
     if len(dc["code"]) != codes:
         raise MeasurementError(f"dc.data holds {len(dc['code'])} codes, {codes} expected")
@@ -37,14 +37,14 @@ def load_sweep(folder, codes=CODES):
             raise MeasurementError(f"dc.data row {index + 1} is code {code}, expected {index}")
         result = CodeResult(code, dc["vout"][index], dc["vtune"][index], dc["tail_vds"][index])
         if not OUT_MIN_V <= result.vout <= OUT_MAX_V:
-            result.railed = True
+            result.left_out = True
             result.note = f"output DC {result.vout:.3f} V"
         else:
             table = _read_ac(folder / f"ac_{code}.data")
             try:
                 result.gain_db, result.flc_hz, result.fhc_hz = band(*table)
             except MeasurementError as error:
-                result.railed = True
+                result.left_out = True
                 result.note = str(error)
         results.append(result)
     return results
@@ -57,12 +57,12 @@ def _read_ac(path):
 
 
 def usable(results):
-    return {result.code: result.flc_hz for result in results if not result.railed}
+    return {result.code: result.flc_hz for result in results if not result.left_out}
 
 
-def print_railed(results):
-    railed = [result for result in results if result.railed]
-    if railed:
+def print_left_out(results):
+    left_out = [result for result in results if result.left_out]
+    if left_out:
         print("codes left out of the figures:")
-        for result in railed:
+        for result in left_out:
             print(f"  code {result.code}: {result.note}")

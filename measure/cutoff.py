@@ -78,7 +78,8 @@ def tune_figures(flc_by_code, low_hz=12.0, high_hz=200.0):
     lows = [index for index, value in enumerate(flc) if value <= low_hz]
     highs = [index for index, value in enumerate(flc) if value >= high_hz]
     start = max(lows) if lows else 0
-    stop = min(index for index in highs if index >= start) if any(i >= start for i in highs) else len(codes) - 1
+    later_highs = [index for index in highs if index >= start]
+    stop = min(later_highs) if later_highs else len(codes) - 1
     ratios = [max(flc[i + 1] / flc[i], flc[i] / flc[i + 1]) for i in range(start, stop)]
     if not ratios:
         raise MeasurementError("the 12 Hz and 200 Hz codes leave no step to judge")

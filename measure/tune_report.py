@@ -3,16 +3,16 @@
 # ----------------------------------------------------------------------------
 import sys
 
-from .codes import load_sweep, print_railed, usable
+from .codes import load_sweep, print_left_out, usable
 from .cutoff import tune_figures
 from .waveform import MeasurementError, figure, run_folder
 
 
 def main():
     results = load_sweep(run_folder())
-    print_railed(results)
+    print_left_out(results)
     for result in results:
-        if not result.railed:
+        if not result.left_out:
             print(f"  code {result.code:2d}: f_lc {result.flc_hz:9.3f} Hz, VTUNE {result.vtune:.4f} V")
     flc_low, flc_high, step = tune_figures(usable(results))
     figure("flc_low_hz", flc_low)

@@ -74,12 +74,12 @@ Rlead out 0 1meg
 set num_threads=1
 option numdgt=12
 save v(out) v(sync) vdd#branch vvref#branch
-tran 5n 2.5m
+tran 5n $&tstop_v
 
 * power over whole frames
 * The window is 60 frames long, so it holds whole frames at any phase.
-meas tran ivdd  avg i(vdd)   from=0.5m to=2.5m
-meas tran ivref avg i(vvref) from=0.5m to=2.5m
+meas tran ivdd  avg i(vdd)   from=$&tstart_v to=$&tstop_v
+meas tran ivref avg i(vvref) from=$&tstart_v to=$&tstop_v
 let power_uw = -(ivdd*vdd_v + ivref*vref_v)*1e6
 echo "power_uw = $&power_uw"
 

@@ -12,7 +12,8 @@ Design review
 The plan was reviewed before design work by working concrete cases through
 it at the worst corner. Each finding below names the case that failed, its
 severity, the fix taken into the design and the bench or run that covers it.
-No limit was eased for any of them.
+No limit was eased for any of them. The figures in the failing cases are hand
+calculations on the plan, not simulations.
 
 .. list-table::
    :header-rows: 1

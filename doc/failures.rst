@@ -13,10 +13,10 @@ Design failures
 ----------------------------
 
 The first OTA, with a Miller capacitor of 64 um by 64 um, gave an upper
-cutoff of 6.96 kHz at tt on the schematic. The tail mirror (w=16) delivered
+cutoff of 6.96 kHz at tt (ac, schematic). The tail mirror (w=16) delivered
 3.3 uA instead of 4 uA because its drain-source voltage differs from the
 bias diode's, and the input pair ran at a gm/Id near 22 per volt, so gm1 was
-37 uS. The tail was widened to w=20 (4.1 uA) and the capacitor reduced to
+37 uS (scratch operating point, schematic). The tail was widened to w=20 (4.1 uA) and the capacitor reduced to
 54 um by 54 um, which gives 9.7 kHz at tt (ac, schematic).
 
 1.2 Stand-in replica off by 3.7 times
@@ -25,7 +25,8 @@ bias diode's, and the input pair ran at a gm/Id near 22 per volt, so gm1 was
 While the tune generator was being designed, the channel was driven from a
 stand-in replica whose source voltage was set by the weak-inversion formula.
 The replica at 50 nA sits in moderate inversion, so 0.31 V gave 37.7 Hz
-instead of 10 Hz. The source voltage was searched instead. The product tune
+instead of 10 Hz (scratch ac deck with the stand-in, schematic). The source
+voltage was searched instead. The product tune
 generator is unaffected because the code map does not depend on the
 replica's inversion level, only on the tap voltage.
 
@@ -37,7 +38,8 @@ from a bench. A first bench repeated the channel's netlist around a probe,
 which would drift from the cell and could never simulate the extracted
 layout. The bench now drives VREF with the electrode at AC ground and takes
 the return ratio v(sum) / (v(vref) - v(sum)) from the cell as it is. At tt
-the two methods agreed within 2 degrees (89.6 and 91.5 degrees).
+the two methods agreed within 2 degrees (89.6 degrees from the scratch
+probe deck, 91.5 degrees from loop_channel, both schematic).
 
 1.4 A search that used a measure
 --------------------------------
@@ -56,7 +58,8 @@ of the ac post script.
 ---------------------------
 
 Single wide devices (w=16 and w=40) copying the w=4, l=4 bias diode gave
-17 to 18% less current, because the kit bins the model by width. Every
+17 to 18% less current, because the kit bins the model by width (scratch
+operating point, schematic). Every
 mirror on VBP and VBN is now built from repeated w=4, l=4 units.
 
 2.2 Overshoot on the rising step
@@ -75,14 +78,14 @@ schematic).
 With a standard-threshold nfet mirror the buffer's pair kept only 0.13 V at
 an input of 0.45 V at fast_hot. The mirror and driver are now
 nfet_01v8_lvt, which lowers the first-stage output to 0.40 to 0.50 V and
-leaves the pair 0.23 V.
+leaves the pair 0.23 V (scratch operating points, schematic).
 
 2.4 Mux gate nearly open at 0.85 V
 ----------------------------------
 
 The first transmission gate of standard-threshold devices had about
 200 kOhm of on-resistance at 0.85 V at slow_cold, against a 30 kOhm budget.
-The gates are now nfet_01v8_lvt and pfet_01v8_lvt, at most 11.3 kOhm.
+The gates are now nfet_01v8_lvt and pfet_01v8_lvt, at most 11.3 kOhm (scratch on-resistance sweep at slow_cold, schematic).
 
 3 Tune generator and bias
 =========================
@@ -102,7 +105,8 @@ The map f_lc(k) = I_rep exp(-(VREF - T(k))/U_T) / (N U_T 2 pi Cf) does not
 hold exactly in the kit's BSIM4 model. At equal source voltages the stack
 carries 0.72 of I_rep / (2 U_T), and raising the source from T(k) to VREF
 costs 3.4 to 8 times less current than the exponential predicts, because
-the slope factor cancels only in part against the body effect. The channel's
+the slope factor cancels only in part against the body effect (scratch
+stand-in stack, schematic). The channel's
 f_lc is therefore 2.4 to 5.9 times the formula, and a 9.7 mV tap step gives
 1.42, 1.46 and 1.36 per code at tt, slow_cold and fast_hot (ac, schematic).
 The tap span of 0.15 V to 0.46 V below VREF still places the 12 Hz and
@@ -115,7 +119,7 @@ stack's current from simulation, never from the formula.
 
 The first bias cell described its 62 kOhm and 0.8 pF on VBP as a 1 kHz
 filter. The pole is near 3 MHz, and a 1 kHz pole would need about 200 MOhm,
-which poly cannot give. The parts were kept for what they do, which is to
+which poly cannot give (scratch AC run of the bias cell, schematic). The parts were kept for what they do, which is to
 hold VBP to VDD through fast supply steps, and the description was
 corrected.
 
@@ -127,7 +131,7 @@ corrected.
 
 The first system run wrote its waveform with eight significant digits.
 Around clock edges ngspice takes steps of a picosecond, which eight digits
-cannot tell apart at 0.1 ms, so 6448 time points repeated and the post
+cannot tell apart at 0.1 ms, so 6448 time points repeated (system at tt, schematic) and the post
 script refused the record. The deck now writes twelve digits.
 
 4.2 Short first frame after reset

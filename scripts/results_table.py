@@ -7,6 +7,7 @@ import argparse
 import csv
 import re
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
@@ -55,9 +56,11 @@ def read_rows(path):
 
 
 def table(corners, others, rows, names):
+    """One line per row of the run's table, found by its description."""
     lines = ["| Row | Limit | Unit | tt | slow_cold | fast_hot | Mismatch | Status |",
              "|---|---|---|---|---|---|---|---|"]
-    for name, row in zip(names, rows):
+    for row in rows:
+        name = names[row["about"]]
         label, values = others.get(name, ("", []))
         if label.endswith(", samples"):
             label = label.replace(", samples", f", {len(values)} samples")
@@ -68,13 +71,14 @@ def table(corners, others, rows, names):
     return "\n".join(lines)
 
 
-def row_names(config):
-    """Row names in file order: the locked file, then the configuration's own."""
-    text = config.read_text()
-    included = re.search(r'^include\s*=\s*"([^"]+)"', text, re.M)
-    names = []
-    for source in ([Path(included.group(1))] if included else []) + [config]:
-        names += re.findall(r'^\[\[spec\]\]\s*\nname\s*=\s*"([^"]+)"', source.read_text(), re.M)
+def spec_rows(config):
+    """{description: row name} of every row, the included limits first."""
+    settings = tomllib.loads(config.read_text())
+    sources = [Path(settings["include"])] if "include" in settings else []
+    names = {}
+    for source in sources + [config]:
+        for row in tomllib.loads(source.read_text()).get("spec", []):
+            names[row["about"]] = row["name"]
     return names
 
 
@@ -88,9 +92,10 @@ def main():
     spec = Path(args.run) / "spec"
     corners, others = read_values(spec / "values.csv")
     rows = read_rows(spec / "table.md")
-    names = row_names(Path(args.config))
-    if len(names) != len(rows):
-        sys.exit(f"{len(names)} rows in the configuration, {len(rows)} in the run's table")
+    names = spec_rows(Path(args.config))
+    unknown = [row["about"] for row in rows if row["about"] not in names]
+    if unknown:
+        sys.exit(f"rows of the run's table that the configuration does not hold: {unknown}")
 
     readme = Path(args.readme)
     text = readme.read_text()

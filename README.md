@@ -78,7 +78,8 @@ The figures come with these conditions.
   electrode's 10 kOhm is noiseless in the figure, as the specification
   states.
 - The stretch row at 4 mVpp is missed at slow_cold. The output clips near
-  0.90 V once the stack's rectification has lifted its DC by 138 mV.
+  0.90 V once the stack's rectification has lifted its DC by 138 mV (thd
+  at slow_cold and 4 mVpp, schematic).
 - Open items, each with its reason, are listed in signoff/pending: the
   model, the sequencer's own benches and flow, the channel layout, the
   planted faults and the datasheet.

@@ -16,11 +16,6 @@ XRF   SUM OUT VTUNE VSS pseudores
 
 * amplifier
 XOTA  VDD VSS VREF SUM OUT VBP VBN ota
-
-* estimated wire loads
-Cw1 SUM VSS 30f
-Cw2 OUT VSS 20f
-Cw3 IN  VSS 50f
 .ends channel
 
 * ----------------------------------------------------------------------------

@@ -42,11 +42,4 @@ XCM  zero   second           sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 * ----------------------------------------------------------------------------
 XMF  VDD    second OUT  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS  OUT    VBN    VSS  VSS  sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire loads
-Cw1  tail   VSS  20f
-Cw2  first1 VSS  10f
-Cw3  first2 VSS  10f
-Cw4  second VSS  10f
-Cw5  OUT    VSS  10f
 .ends ota

@@ -9,8 +9,4 @@
 * carry at 70 C stays small (about 0.07 pA on A).
 XM1 A   VTUNE MID VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.11 pd=2.58 ps=0.21
 XM2 MID VTUNE B   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.11 as=0.29 pd=0.21 ps=2.58
-
-* estimated wire loads
-Cw1 A VSS 0.3f
-Cw2 B VSS 0.3f
 .ends pseudores

@@ -40,7 +40,7 @@ def load_sweep(folder, codes=CODES):
             result.left_out = True
             result.note = f"output DC {result.vout:.3f} V"
         else:
-            table = _read_ac(folder / f"ac_{code}.data")
+            table = read_ac(folder / f"ac_{code}.data")
             try:
                 result.gain_db, result.flc_hz, result.fhc_hz = band(*table)
             except MeasurementError as error:
@@ -50,7 +50,7 @@ def load_sweep(folder, codes=CODES):
     return results
 
 
-def _read_ac(path):
+def read_ac(path):
     """wrdata of one complex vector: frequency, real part, imaginary part."""
     _, data = read_columns(path, names=["frequency", "v(out)", "v(out)"], min_rows=20)
     return data[:, 0], data[:, 1], data[:, 2]

@@ -5,13 +5,15 @@ SIGNOFF ?= signoff
 CONFIG  ?= signoff/selkie.toml
 CORNER  ?= tt
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 COSIM_DIR = build/cosim
 COSIM_LIB = $(COSIM_DIR)/selkie_seq_cosim.so
+LAYOUT_GDS = build/layout/channel.gds
 
-.PHONY: all cosim test lint signoff system sim clean
+.PHONY: all cosim layout layout-png test lint signoff system sim crossings clean
 
-all: cosim
+all: cosim layout
 
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim
@@ -28,6 +30,19 @@ $(COSIM_LIB): rtl/selkie_seq.sv rtl/selkie_seq_cosim.sv
 	    selkie_seq_cosim.v ../../rtl/selkie_seq.sv > vlnggen.log 2>&1
 	test -f $(COSIM_LIB)
 
+# ----------------------------------------------------------------------------
+# Drawn channel
+# ----------------------------------------------------------------------------
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): $(wildcard layout/*.py)
+	mkdir -p $(dir $@)
+	$(KLAYOUT_PYTHON) layout/channel.py $@
+
+# doc/channel_layout.png is generated, and committed with its generator
+layout-png: $(LAYOUT_GDS)
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $(LAYOUT_GDS) doc/channel_layout.png
+
 lint:
 	verilator --lint-only -Wall --top-module selkie_seq_cosim rtl/selkie_seq.sv rtl/selkie_seq_cosim.sv
 	TMPDIR=/tmp yosys -q -p "read_slang rtl/selkie_seq.sv; synth -top selkie_seq; check -assert"
@@ -38,15 +53,20 @@ lint:
 test: cosim lint
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	$(SIGNOFF) run $(CONFIG)
 
 # one bench at one corner: make sim BENCH=ac CORNER=slow_cold
-sim: cosim
+sim: cosim layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-system: cosim
+system: cosim layout
 	$(SIGNOFF) sim $(CONFIG) system --corner $(CORNER)
+
+# Corner crossings, outside CI. The configuration includes no locked limits,
+# so the lock check cannot pass there and only the spec check is run.
+crossings: cosim
+	$(SIGNOFF) run runs/crossings.toml --only spec -j 1
 
 clean:
 	rm -rf build

@@ -65,7 +65,7 @@ system: cosim layout
 
 # Corner crossings, outside CI. The configuration includes no locked limits,
 # so the lock check cannot pass there and only the spec check is run.
-crossings: cosim
+crossings: cosim layout
 	$(SIGNOFF) run runs/crossings.toml --only spec -j 1
 
 clean:

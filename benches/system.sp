@@ -12,6 +12,9 @@
 .param amp=1m ramp=0.5m
 .param fa=1k fb=1.5k
 .param tclk=1.041667u
+* Steps are capped at a twentieth of a clock. A 5 ns cap took 3.6 times as
+* long, for the same chain gain and a crosstalk figure 0.016 points lower.
+.param tmax={tclk/20}
 .param tstart=0.5m tstop=2.5m
 
 .include cells/selkie.spice
@@ -68,13 +71,13 @@ Clead out 0 10p
 Rlead out 0 1meg
 
 .csparam vdd_v={vdd} vref_v={vref} amp_v={amp} fa_v={fa} fb_v={fb}
-.csparam tstart_v={tstart} tstop_v={tstop}
+.csparam tstart_v={tstart} tstop_v={tstop} tmax_v={tmax}
 
 .control
 set num_threads=1
 option numdgt=12
 save v(out) v(sync) vdd#branch vvref#branch
-tran 5n $&tstop_v
+tran $&tmax_v $&tstop_v
 
 * power over whole frames
 * The window is 60 frames long, so it holds whole frames at any phase.

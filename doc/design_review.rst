@@ -87,9 +87,49 @@ calculations on the plan, not simulations.
        schematic still reads 39.8 dB, and nothing requires the channel's
        DRC or LVS.
      - high
-     - The channel, once drawn, gets a configuration of kind analog with
-       its own locked limits file holding those rows on the extracted
-       netlist, with gmin of 1e-15 as here. Schematic and whole-circuit
-       rows stay in the main configuration.
-     - Not built yet: the channel layout is an open item, and until then
-       those rows are judged on the schematic and say so.
+     - The drawn channel has a configuration of kind analog with its own
+       locked limits file (gain on the extracted netlist) and gmin of
+       1e-15, and the main configuration simulates the extracted channel
+       in every bench that holds it.
+     - signoff/channel.toml (drc, lvs, pex and gain at three corners), and
+       the channel's layout key in signoff/selkie.toml.
+   * - R8
+     - Every femtofarad between SUM and OUT adds to Cf, one 206 fF unit, so
+       about 20 fF of drawn wiring takes the gain's whole margin.
+     - high
+     - OUT leaves Cf on met3 along one row gap that no SUM strap crosses,
+       SUM straps run on met4 over the top plates only, and the stack's
+       SUM and OUT wires run on opposite sides of the channel.
+     - gain in signoff/channel.toml on the extracted netlist at tt,
+       slow_cold and fast_hot, and the SUM to OUT capacitance of the
+       extracted netlist beside Cf.
+   * - R9
+     - An extraction that merges the parallel MIM units gives one mismatch
+       draw for all of Cin, so gain_mismatch would show a spread it never
+       measured.
+     - medium
+     - Every unit is its own capacitor plate, and the extracted netlist
+       keeps each as a device.
+     - The count of cap_mim_m3_1 devices in build/extracted/channel.spice,
+       given in the README beside the mismatch figures.
+   * - R10
+     - The sequencer runs in Verilator and draws no current in the system
+       bench, so the power row leaves it out.
+     - low
+     - The README says so until the flow reports the sequencer's power.
+     - Not built yet: the flow is an open item.
+   * - R11
+     - A 5 ns step cap made the system bench take 9 min 38 s at tt, and an
+       extracted channel holds more devices than its schematic.
+     - medium
+     - The system deck's maximum step is a twentieth of the clock period,
+       52 ns.
+     - The comparison against a 5 ns run in the corner-crossing document,
+       and the timed extracted system run at tt in the README.
+   * - R12
+     - Removing one via of an array leaves the net connected, so such a
+       planted layout fault is never caught.
+     - medium
+     - The layout fault removes the single via1 that joins the
+       pseudo-resistor's B end to the OUT wire.
+     - The layout_open_via fault in signoff/channel.toml, which fails lvs.

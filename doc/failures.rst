@@ -142,3 +142,44 @@ reaches phase 1 of channel 0, and every later rise comes at phase 0. The
 first frame is therefore one clock short, and the post script's check that
 SYNC is periodic failed on it. Frames that end before the analysis window
 are now left out, and a test holds a short first frame.
+
+5 Channel layout
+================
+
+5.1 Tune wire too close to the Miller capacitor
+-----------------------------------------------
+
+The first channel layout ran VTUNE on met3 0.6 um above the OTA, across the
+top of its 54 um Miller capacitor. Magic reported 180 capm.11 errors (met3
+closer than 1.34 um to an unrelated MIM plate) and KLayout one capm.2b_a
+(drc in signoff/channel.toml). The tune wire was moved to 2.2 um above the
+OTA, and both decks then reported no error.
+
+5.2 Dummy capacitor left floating
+---------------------------------
+
+The moats that separate OUT and IN from the rest of the array also cut the
+dummy ring's met3 on both sides of one left-hand ring dummy, which would
+have left it floating (scratch DRC and LVS of the array). It is held on VSS
+by a met4 link across the IN wire and a tie via in its widened met3 edge.
+No link crosses OUT, so no met4 lies over the OUT wire.
+
+5.3 OUT coupled to IN and SUM through the array
+-----------------------------------------------
+
+With a 0.6 um moat between the OUT wire and the IN sheet, IN to OUT read
+10.4 fF, and Cf's met3 plate reaching the OUT wire along its whole width
+gave 9.54 fF from SUM to OUT (scratch extraction of the array). A 1.2 um
+moat took IN to OUT to 7.1 fF, and a narrow neck at one corner of Cf's
+plate took SUM to OUT to 9.21 fF, of which 8.6 fF is the strap over Cf's
+own plate that every Cin unit carries too.
+
+5.4 Open in the mirror and a short cut array
+--------------------------------------------
+
+Two faults were found in the OTA's drawing code before its first clean run.
+The li joining the mirror's first1 column to its gate bar stopped 0.035 um
+short of the bar, which would have opened first1. The cut-array count took
+the cut size off twice, so a gate contact exactly one licon wide raised an
+error. Both were corrected, and the OTA passed DRC and LVS on its first full
+run (scratch configuration of the OTA alone).

@@ -58,18 +58,17 @@ and the verdict is SIGNOFF PARTIAL by design.
 =========
 
 Every figure below comes from configuration runs/crossings.toml, from the
-bench named in its row, at the crossing of its column, and is a schematic
-figure. The channel, tune_dac, bias, mux4 and outbuf are transistors, and
-the system bench runs the sequencer in d_cosim. The channel's cells carry no
-estimated wire loads, because the channel is being drawn, and no extracted
-parasitics are used here, so the rows that the specification binds to the
-extracted channel (gain, upper cutoff) are met on the schematic only. Gain,
-upper cutoff, offset and the channel's phase margin are at the tune code
-nearest 10 Hz, which each bench finds itself. Limits are the
-specification's, except tail headroom, which is the project's own.
+bench named in its row, at the crossing of its column. The channel is
+simulated from its extracted layout (Magic, capacitance only) in every bench
+that holds it, and tune_dac, bias, mux4 and outbuf from their schematics,
+so loop_buffer is a schematic figure and every other row an extracted-channel
+figure. The system bench runs the sequencer in d_cosim. Gain, upper cutoff,
+offset and the channel's phase margin are at the tune code nearest 10 Hz,
+which each bench finds itself. Limits are the specification's, except tail
+headroom, which is the project's own.
 
 The results of ``make crossings`` are listed in the table below. Its spec
-check passed 10 of 10 items in 5 min 12 s on one core.
+check passed 10 of 10 items in 9 min 20 s on one core.
 
 .. list-table::
    :header-rows: 1
@@ -84,79 +83,91 @@ check passed 10 of 10 items in 5 min 12 s on one core.
    * - Gain at 1 kHz
      - ac
      - 39.0 to 40.5 dB
-     - 39.88 dB
-     - 39.90 dB
+     - 39.89 dB
+     - 39.91 dB
      - 39.86 dB
+
    * - Upper -3 dB cutoff
      - ac
      - 7 to 14 kHz
-     - 10.68 kHz
-     - 10.70 kHz
-     - 8.58 kHz
+     - 10.41 kHz
+     - 10.39 kHz
+     - 8.44 kHz
+
    * - Input-pair tail headroom
      - ac
      - at least 0.1 V
      - 0.407 V
      - 0.218 V
-     - 0.767 V
+     - 0.766 V
+
    * - Code nearest 10 Hz (its f_lc)
      - ac
      - none
-     - 9 (9.66 Hz)
-     - 15 (10.14 Hz)
-     - 10 (11.82 Hz)
+     - 9 (8.49 Hz)
+     - 15 (9.68 Hz)
+     - 10 (10.84 Hz)
+
    * - Lowest f_lc over the codes
      - tune
      - at most 12 Hz
-     - 1.669 Hz
-     - 0.165 Hz
-     - 0.203 Hz
+     - 0.570 Hz
+     - 0.157 Hz
+     - 0.717 Hz
+
    * - Highest f_lc over the codes
      - tune
      - at least 200 Hz
-     - 426.9 Hz
-     - 400.8 Hz
-     - 456.0 Hz
+     - 412.8 Hz
+     - 387.9 Hz
+     - 445.1 Hz
+
    * - Largest step between adjacent codes
      - tune
      - at most 1.6
-     - 1.488
-     - 1.476
-     - 1.441
+     - 1.531
+     - 1.474
+     - 1.462
+
    * - Output offset, untrimmed
      - offset
      - reported
-     - 10.52 mV
-     - 0.19 mV
-     - 6.94 mV
+     - 13.30 mV
+     - 0.06 mV
+     - 8.62 mV
+
    * - Phase margin, channel loop
      - loop_channel
      - at least 60 deg
-     - 91.3 deg
-     - 91.5 deg
-     - 91.5 deg
+     - 91.4 deg
+     - 91.6 deg
+     - 91.6 deg
+
    * - Phase margin, output buffer
      - loop_buffer
      - at least 60 deg
      - 79.3 deg
      - 80.3 deg
      - 86.3 deg
+
    * - Chain gain, channels 0 to 3
      - system
      - 39.0 to 40.5 dB
-     - 39.86, 39.81, 39.86, 39.81 dB
+     - 39.88, 39.82, 39.88, 39.82 dB
      - not run
      - not run
+
    * - Crosstalk, worst pair
      - system
      - at most 1 %
-     - 0.095 % (channel 3 into 0)
+     - 0.085 %
      - not run
      - not run
+
    * - Supply power
      - system
      - reported
-     - 68.4 uW
+     - 69.3 uW
      - not run
      - not run
 
@@ -171,30 +182,30 @@ reported here without a limit.
 No block stopped working and no figure missed its limit at any crossing.
 The smallest margins are these:
 
-- The upper cutoff at fast_slow_passives is 8.58 kHz, 1.58 kHz above its
+- The step between adjacent codes at fast_hot_low is 1.531 against the
+  limit of 1.6. It is set by the junction leakage that the stack carries at
+  70 C, as explained below.
+- The upper cutoff at fast_slow_passives is 8.44 kHz, 1.44 kHz above its
   lower limit. It is the lowest of the three, with the high MIM corner on
   the Miller capacitor at 70 C.
-- The tail headroom at slow_fast_passives is 0.218 V, within 0.1 mV of the
-  locked slow_cold corner (configuration signoff/selkie.toml, ac, slow_cold,
-  schematic). It is set by the slow, cold pfet thresholds at 1.62 V, not by
-  the passives.
+- The tail headroom at slow_fast_passives is 0.218 V, the same as at the
+  locked slow_cold corner within 0.1 mV. It is set by the slow, cold pfet
+  thresholds at 1.62 V, not by the passives.
 - The buffer's phase margin at fast_hot_low is 79.3 deg.
 
-Codes 0 to 4 rail at both hot crossings (output DC 1.042 V at fast_hot_low,
-1.364 V at fast_slow_passives), because the stack cannot carry the junction
-leakage of the summing node at those codes. The tune figures are taken over
-the codes above them. At fast_hot_low code 5 also has no lower -3 dB point
-inside the 0.1 Hz sweep.
+The codes whose output DC lies outside 0.45 to 0.85 V at the two hot
+crossings are left out of the tune figures, because the stack cannot carry
+the junction leakage of the summing node at those codes. The output offset
+there is the drop across the pseudo-resistor as it carries that leakage in
+its saturating direction.
 
-The output offset at the two hot crossings is the drop across the
-pseudo-resistor as it carries that leakage in its saturating direction. A
-fit of f_lc = f0 r^k - c to the three codes around 10 Hz of each tune run
-gives c = 3.60 Hz at fast_hot_low and 2.83 Hz at fast_slow_passives, and the
-drop U_T ln((f_lc + c) / f_lc) is then 9.4 mV and 6.4 mV (hand calculation
-on the tune figures). The remaining 1.1 mV and 0.6 mV were not analysed
-further. Note that c at fast_hot_low lies at 3.6 Hz, the budget set for the
-fast_hot corner, although the step out of the 12 Hz code still meets its
-limit there (1.488).
+A first run of the same configuration on the channel's schematic (before
+the layout key was added) gave a step of 1.488 and an offset of 10.52 mV at
+fast_hot_low, and 6.94 mV at fast_slow_passives. The extracted netlist gives
+the stack's shared middle diffusion a perimeter of 1.21 um a device, where
+the schematic carried 0.21 um, so its leakage is larger and every code's
+f_lc is lowered further at 70 C. The other figures of that run lie within
+0.3 kHz (upper cutoff) and 0.04 dB (gain) of the table above.
 
 4 System bench time step
 ========================

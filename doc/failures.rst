@@ -183,3 +183,17 @@ short of the bar, which would have opened first1. The cut-array count took
 the cut size off twice, so a gate contact exactly one licon wide raised an
 error. Both were corrected, and the OTA passed DRC and LVS on its first full
 run (scratch configuration of the OTA alone).
+
+5.5 Middle diffusion leakier than the schematic said
+----------------------------------------------------
+
+The schematic gave the stack's shared middle diffusion a perimeter of
+0.21 um a device. Magic extracts 1.21 um, because the perimeter includes
+the gate edge as it does on every other diffusion of the kit. The junction
+leakage that the stack carries at 70 C is therefore larger on the extracted
+channel, and at fast_hot_low the step out of the 12 Hz code rose from 1.488
+(schematic) to 1.531 (extracted), against the limit of 1.6, with the
+untrimmed offset from 10.5 mV to 13.3 mV (ac, tune and offset in
+runs/crossings.toml). The drawn diffusion is already the smallest the rules
+allow, so the layout was kept, and the schematic now carries the extracted
+area and perimeter so that the two agree.

@@ -17,8 +17,10 @@ from layers import DIFF, LI, MCON, MET1, MET2, MET3, MET4, NSDM, POLY  # noqa: E
 # Floorplan (um)
 # ----------------------------------------------------------------------------
 # The array sits above the OTA. Between them runs a channel that holds, from
-# the bottom up, VTUNE on met3, SUM on met2, the pseudo-resistor and OUT on
-# met2, so that no SUM wire runs beside or across an OUT wire.
+# the bottom up, SUM on met2, VTUNE on met3, the pseudo-resistor and OUT on
+# met2, so that no SUM wire runs beside or across an OUT wire. VTUNE keeps
+# 2.2 um above the OTA, because Magic wants unrelated met3 1.34 um from the
+# Miller capacitor's plate.
 CHANNEL     = 11.0
 VTUNE_Y     = 2.2
 SUM_Y       = 1.2

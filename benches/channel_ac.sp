@@ -31,9 +31,7 @@ Rtune   vtunes  vtune  1meg
 * Electrode, channel and its next stage
 * ----------------------------------------------------------------------------
 Vsrc    src     0      dc 0 ac 1
-Rel     src     el     10k    noisy=0
-Cel     el      in     2n
-Rell    el      in     100meg noisy=0
+.include benches/electrode_fixture.spice
 
 Xch     vdd 0 in out vref vtune vbp vbn channel
 

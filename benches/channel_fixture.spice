@@ -6,10 +6,7 @@
 .include benches/drive_fixture.spice
 
 * electrode
-* Its resistance is left noiseless: the binding noise figure excludes it.
-Rel   src  el   10k  noisy=0
-Cel   el   in   2n
-Rell  el   in   100meg noisy=0
+.include benches/electrode_fixture.spice
 
 * device under test
 Xch   vdd 0 in out vref vtune vbp vbn channel

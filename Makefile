@@ -11,7 +11,7 @@ COSIM_DIR = build/cosim
 COSIM_LIB = $(COSIM_DIR)/selkie_seq_cosim.so
 LAYOUT_GDS = build/layout/channel.gds
 
-.PHONY: all cosim layout layout-png test lint signoff system sim crossings clean
+.PHONY: all cosim layout layout-png test lint signoff system sim crossings step clean
 
 all: cosim layout
 
@@ -67,6 +67,12 @@ system: cosim layout
 # so the lock check cannot pass there and only the spec check is run.
 crossings: cosim layout
 	$(SIGNOFF) run runs/crossings.toml --only spec -j 1
+
+# Recovery from a falling 300 mV electrode step, outside CI. Each corner
+# keeps its own run folder, because a run empties the folder it writes.
+step: cosim layout
+	$(SIGNOFF) sim runs/step.toml step --corner tt --out build/signoff/step.tt
+	$(SIGNOFF) sim runs/step.toml step --corner slow_cold --out build/signoff/step.slow_cold
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ COSIM_DIR = build/cosim
 COSIM_LIB = $(COSIM_DIR)/selkie_seq_cosim.so
 LAYOUT_GDS = build/layout/channel.gds
 
-.PHONY: all cosim layout layout-png test lint signoff system sim crossings step clean
+.PHONY: all cosim layout layout-png test lint signoff system sim crossings step record clean
 
 all: cosim layout
 
@@ -68,11 +68,37 @@ system: cosim layout
 crossings: cosim layout
 	$(SIGNOFF) run runs/crossings.toml --only spec -j 1
 
-# Recovery from a falling 300 mV electrode step, outside CI. Each corner
-# keeps its own run folder, because a run empties the folder it writes.
+# Recovery from a falling 300 mV electrode step, outside CI, on the
+# transistors and then on the model fitted at the same corner and code. Each
+# run keeps its own folder, because a run empties the folder it writes.
+STEP_CORNERS = tt slow_cold
+
 step: cosim layout
-	$(SIGNOFF) sim runs/step.toml step --corner tt --out build/signoff/step.tt
-	$(SIGNOFF) sim runs/step.toml step --corner slow_cold --out build/signoff/step.slow_cold
+	for corner in $(STEP_CORNERS); do \
+	    $(SIGNOFF) sim runs/step.toml step --corner $$corner --out build/signoff/step.$$corner || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/signoff/model.$$corner || exit 1; \
+	    code=$$(awk 'NR == 2 { print $$1 }' build/signoff/step.$$corner/spec/step/$$corner/step.meta); \
+	    echo "model at $$corner, code $$code"; \
+	    $(PYTHON) -m measure.model_step --code $$code --out build/step/$$corner \
+	        --fit build/signoff/model.$$corner/spec/model/$$corner/selkie_fit.txt || exit 1; \
+	done
+
+# Two seconds of spikes on a drifting 300 mV baseline through the model of
+# all four channels and the multiplexer, at tt. RECORD_CODE is the code
+# nearest 10 Hz there.
+RECORD_CODE ?= 13
+RECORD_DIR   = build/record
+
+record: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/signoff/model.tt
+	rm -rf $(RECORD_DIR)
+	mkdir -p $(RECORD_DIR)
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module record_tb \
+	    -Mdir $(RECORD_DIR)/obj -o record_tb rtl/selkie_seq.sv model/selkie_model.sv \
+	    benches/model/record_tb.sv > $(RECORD_DIR)/build.log 2>&1
+	/usr/bin/time -f "record: %e s wall, %U s user" $(RECORD_DIR)/obj/record_tb \
+	    +selkie_params=$(CURDIR)/build/signoff/model.tt/spec/model/tt/selkie_fit.txt \
+	    +code=$(RECORD_CODE) +out=$(CURDIR)/$(RECORD_DIR)/record
 
 clean:
 	rm -rf build

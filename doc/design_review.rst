@@ -116,8 +116,9 @@ calculations on the plan, not simulations.
      - The sequencer runs in Verilator and draws no current in the system
        bench, so the power row leaves it out.
      - low
-     - The README says so until the flow reports the sequencer's power.
-     - Not built yet: the flow is an open item.
+     - The flow reports the sequencer's power at 960 kHz at tt, and the
+       datasheet adds it to the whole-circuit figure.
+     - power_uw of the flow bench in signoff/selkie.toml.
    * - R11
      - A 5 ns step cap made the system bench take 9 min 38 s at tt, and an
        extracted channel holds more devices than its schematic.
@@ -133,3 +134,42 @@ calculations on the plan, not simulations.
      - The layout fault removes the single via1 that joins the
        pseudo-resistor's B end to the OUT wire.
      - The layout_open_via fault in signoff/channel.toml, which fails lvs.
+   * - R13
+     - A stack of N devices carries I_F/N forward, so a leakage I_A from the
+       summing node lowers f_lc by I_A/(U_T 2 pi Cf), not a Nth of it, and
+       a leakage I_M from the middle node counts half. A model on the old
+       formula reads about 18 % high at the fast_hot 10 Hz code.
+     - high
+     - The model takes I_A + I_M/2 from the DC drop across the stack in the
+       channel's operating point and injects it at the summing node of a
+       stack modelled as I_F/N (1 - exp(-V/U_T)).
+     - model_flc at fast_hot, and the tests of the offset formula and of
+       the fast_hot codes 8 to 10 (6.22, 9.71 and 14.45 Hz, c = 3.52 Hz) in
+       tests/test_model_fit.py.
+   * - R14
+     - The stock flow on sky130hd has no slow or fast Liberty, so it stops
+       at its first step with CORNERS set, or times tt alone without it.
+     - high
+     - flow/config.mk sets CORNERS = slow fast with ss_100C_1v60 and
+       ff_n40C_1v95 of sky130_fd_sc_hd, and the SDC holds
+       set_timing_derate -early 0.95 -late 1.05.
+     - flow_setup, flow_hold and flow_route. flow/flow.sh fails unless its
+       report log shows both corners read.
+   * - R15
+     - At fast_hot the lowest codes rail and code 6 sits at 1.69 Hz, just
+       above the leakage floor, so a comparison there fails on conditioning
+       alone or has no transistor figure.
+     - medium
+     - The three codes are those whose transistor f_lc lies nearest 12 Hz,
+       50 Hz and 200 Hz at the corner being judged.
+     - model_flc at every corner, and the tests of the code choice in
+       tests/test_model_fit.py.
+   * - R16
+     - A slip inside a fitted block reaches the fit and the channel alike,
+       so model_flc never moves.
+     - medium
+     - The planted circuit fault is a second stack pasted into the channel
+       in parallel with the first, in cells/channel.spice and its drawing,
+       which the fit from one pseudores block cannot see.
+     - The stack_doubled fault in signoff/selkie.toml, which fails
+       model_flc while the bench still prints its figure.

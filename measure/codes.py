@@ -27,7 +27,9 @@ class CodeResult:
 def load_sweep(folder, codes=CODES):
     """Every code of the sweep. A code whose output DC lies outside the
     channel's range, or whose response gives no cutoffs, is left out."""
-    dc = read_table(folder / "dc.data", names=["code", "vout", "vtune", "tail_vds"])
+    dc = read_table(folder / "dc.data")
+    if list(dc) not in (["code", "vout", "vtune", "tail_vds"], ["code", "vout", "vtune"]):
+        raise MeasurementError(f"{folder / 'dc.data'}: columns {list(dc)}, expected code vout vtune [tail_vds]")
     if len(dc["code"]) != codes:
         raise MeasurementError(f"dc.data holds {len(dc['code'])} codes, {codes} expected")
     results = []
@@ -35,7 +37,8 @@ def load_sweep(folder, codes=CODES):
         code = int(dc["code"][index])
         if code != index:
             raise MeasurementError(f"dc.data row {index + 1} is code {code}, expected {index}")
-        result = CodeResult(code, dc["vout"][index], dc["vtune"][index], dc["tail_vds"][index])
+        tail_vds = dc["tail_vds"][index] if "tail_vds" in dc else float("nan")
+        result = CodeResult(code, dc["vout"][index], dc["vtune"][index], tail_vds)
         if not OUT_MIN_V <= result.vout <= OUT_MAX_V:
             result.left_out = True
             result.note = f"output DC {result.vout:.3f} V"

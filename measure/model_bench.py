@@ -1,0 +1,190 @@
+# ----------------------------------------------------------------------------
+# model_bench.py   model fitted from block runs, against the transistors
+# ----------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model_fit as fit
+from .codes import OUT_MAX_V, OUT_MIN_V, load_sweep, print_left_out, usable
+from .cutoff import band, nearest_code
+from .waveform import MeasurementError, figure, read_columns, read_table, run_folder
+
+ROOT = Path(__file__).resolve().parent.parent
+STACK_VDS = 0.005
+ELECTRODE_R = 10e3
+NOMINAL_CF = 206e-15     # one 10 x 10 um unit, only to pick the band's code
+
+
+# ----------------------------------------------------------------------------
+# Simulations
+# ----------------------------------------------------------------------------
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set; the model bench runs under signoff")
+    return value
+
+
+def run_deck(folder, deck, params):
+    """Run a project deck with the corner's header and netlist in front and
+    the parameters after its own, since the last .param wins."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = (ROOT / deck).read_text().splitlines()
+    control = next(index for index, line in enumerate(lines) if line.strip().lower() == ".control")
+    text = [lines[0],
+            f".include {environment('SIGNOFF_HEADER')}",
+            f".include {environment('SIGNOFF_NETLIST')}"]
+    text += lines[1:control]
+    text += [f".param {name}={value}" for name, value in params.items()]
+    text += lines[control:]
+    (folder / "run.sp").write_text("\n".join(text) + "\n")
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise MeasurementError(f"{deck} failed, see {folder / 'run.log'}")
+    errors = [line for line in (folder / "run.log").read_text(errors="replace").splitlines()
+              if re.match(r"\s*error", line, re.IGNORECASE)]
+    if errors:
+        raise MeasurementError(f"{deck}: {errors[0].strip()}")
+
+
+def build_model(folder):
+    """Verilator build of the channel model with its cutoff testbench."""
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--top-module", "flc_tb", "-Mdir", str(folder / "obj"), "-o", "flc_tb",
+               str(ROOT / "model/selkie_model.sv"), str(ROOT / "benches/model/flc_tb.sv")]
+    with open(folder / "build.log", "w") as log:
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+    binary = folder / "obj" / "flc_tb"
+    if result.returncode != 0 or not binary.is_file():
+        raise MeasurementError(f"model build failed, see {folder / 'build.log'}")
+    return binary
+
+
+def model_cutoff(binary, parameters, code, guess_hz, log_path):
+    result = subprocess.run([str(binary), f"+selkie_params={parameters}", f"+code={code}",
+                             f"+flc_guess={guess_hz:.9g}"], capture_output=True, text=True)
+    log_path.write_text(result.stdout + result.stderr)
+    found = re.findall(r"^flc_hz (\S+)$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or len(found) != 1:
+        raise MeasurementError(f"model run at code {code} failed, see {log_path}")
+    return float(found[0])
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+def read_vtune(path):
+    table = read_table(path, names=["code", "vtune"], min_rows=32)
+    if list(table["code"].astype(int)) != list(range(32)):
+        raise MeasurementError(f"{path}: codes 0 to 31 expected in order")
+    return {code: float(value) for code, value in enumerate(table["vtune"])}
+
+
+def read_complex(path, names, min_rows=20):
+    _, data = read_columns(path, names=["frequency"] + [n for name in names for n in (name, name)],
+                           min_rows=min_rows)
+    columns = [data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i] for i in range(len(names))]
+    return data[:, 0], columns
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def main():
+    folder = run_folder()
+    temp = float(environment("SIGNOFF_TEMP"))
+    corner = {"vdd": environment("SIGNOFF_VDD"), "vref": environment("SIGNOFF_VREF")}
+    ut = fit.thermal_voltage(temp)
+
+    # tune generator, and the channel at every code
+    run_deck(folder / "tune", "benches/model/tune.sp", corner)
+    vtune = read_vtune(folder / "tune" / "vtune.data")
+    run_deck(folder / "sweep", "benches/model/sweep.sp", corner)
+    sweep = load_sweep(folder / "sweep")
+    vout = {result.code: result.vout for result in sweep}
+    in_range = {result.code: OUT_MIN_V <= result.vout <= OUT_MAX_V for result in sweep}
+
+    # stack at the summing node's voltage
+    top = max((code for code in vout if in_range[code]), default=None)
+    if top is None:
+        raise MeasurementError("no code has an output DC in range")
+    source_v = vout[top]
+    run_deck(folder / "stack", "benches/model/stack.sp", {"vsum": f"{source_v:.9g}", "vds": STACK_VDS})
+    above = read_table(folder / "stack" / "stack_above.data", names=["v-sweep", "stack_current"], min_rows=100)
+    below = read_table(folder / "stack" / "stack_below.data", names=["v-sweep", "stack_current"], min_rows=100)
+    if not np.array_equal(above["v-sweep"], below["v-sweep"]):
+        raise MeasurementError("the two stack sweeps differ in gate voltage")
+    gate_table, forward_table = fit.forward_current(above["v-sweep"], above["stack_current"],
+                                                    below["stack_current"], STACK_VDS, ut)
+    block_leakage = -(above["stack_current"][0] + below["stack_current"][0]) / 2
+
+    # leakage and summing node from the operating points
+    v_sum, leakage, leak_code = fit.fit_leakage(vout, vtune, in_range, gate_table, forward_table,
+                                                source_v, ut)
+    forward_table = fit.shift_source(forward_table, source_v, v_sum, ut)
+
+    def forward(code):
+        return fit.interpolate_current(gate_table, forward_table, vtune[code])
+
+    # band, noise and rails at the code the fit puts nearest 10 Hz
+    estimate = {code: fit.model_flc(forward(code), leakage, ut, NOMINAL_CF)
+                for code in vout if in_range[code] and forward(code) > leakage}
+    band_code = nearest_code(estimate, 10.0)
+    run_deck(folder / "band", "benches/model/band.sp", {**corner, "code": band_code})
+    freq, (v_out, v_in, v_el) = read_complex(folder / "band" / "band.data", ["v(out)", "v(in)", "v(el)"])
+    cin = fit.input_capacitance(freq, v_in, v_el, ELECTRODE_R)
+    gain = fit.midband_gain(v_out, v_in)
+    cf = cin / gain
+    gain_db, _, fhc_hz = band(freq, v_out.real, v_out.imag)
+    _, noise = read_columns(folder / "band" / "noise.data", names=["frequency", "inoise_spectrum"])
+    white, flicker = fit.fit_noise(noise[:, 0], noise[:, 1])
+    rails = read_table(folder / "band" / "rails.data", names=["rail_high", "rail_low"], min_rows=1)
+
+    scalars = {"ut": ut, "cin": cin, "cf": cf, "i_leak": leakage, "v_s0": v_sum,
+               "rail_high": rails["rail_high"][0], "rail_low": rails["rail_low"][0],
+               "f_pole": fit.pole_for_cutoff(fhc_hz), "noise_white": white, "noise_flicker": flicker}
+    parameters = folder / "selkie_fit.txt"
+    parameters.write_text("\n".join(fit.parameter_lines(scalars, vtune, gate_table, forward_table)) + "\n")
+
+    # transistors at the three codes, and the model there
+    print_left_out(sweep)
+    transistor = usable(sweep)
+    codes = fit.compared_codes(transistor)
+    binary = build_model(folder / "model")
+    model = {}
+    for code in codes:
+        predicted = fit.model_flc(forward(code), leakage, ut, cf)
+        model[code] = (model_cutoff(binary, parameters, code, predicted, folder / f"model_{code}.log")
+                       if predicted > 0 else 0.0)
+        print(f"code {code}: transistors {transistor[code]:.4g} Hz, model {model[code]:.4g} Hz,"
+              f" equation {predicted:.4g} Hz")
+
+    print(f"fit: SUM {v_sum:.6f} V, leakage {leakage * 1e15:.3f} fA at code {leak_code}"
+          f" (stack block alone {block_leakage * 1e15:.3f} fA), Cin {cin * 1e12:.4f} pF,"
+          f" Cf {cf * 1e15:.2f} fF, gain {gain_db:.3f} dB, fhc {fhc_hz:.0f} Hz,"
+          f" rails {rails['rail_low'][0]:.3f} to {rails['rail_high'][0]:.3f} V")
+    for target, code in zip(fit.TARGETS_HZ, codes):
+        label = f"{target:.0f}hz"
+        figure(f"code_{label}", code)
+        figure(f"flc_{label}_transistor_hz", transistor[code])
+        figure(f"flc_{label}_model_hz", model[code])
+    figure("leakage_fa", leakage * 1e15)
+    figure("leakage_offset_hz", fit.leakage_offset_hz(leakage, 0.0, ut, cf))
+    figure("cf_ff", cf * 1e15)
+    figure("noise_fit_uvrms", fit.noise_rms(white, flicker) * 1e6)
+    figure("flc_error_pct", fit.worst_error_pct({code: transistor[code] for code in codes}, model))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"model: {error}")

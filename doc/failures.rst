@@ -197,3 +197,44 @@ untrimmed offset from 10.5 mV to 13.3 mV (ac, tune and offset in
 runs/crossings.toml). The drawn diffusion is already the smallest the rules
 allow, so the layout was kept, and the schematic now carries the extracted
 area and perimeter so that the two agree.
+
+6 Model, sequencer and flow
+===========================
+
+6.1 Stack current taken too far from its operating point
+--------------------------------------------------------
+
+The first fit took the stack's forward current from its current at 50 mV
+across it, divided by 1 - exp(-V/U_T). On the extracted channel at tt the
+model then read 11.63 Hz at code 13 where the transistors read 10.78 Hz
+(+7.9 %), and flc_error_pct was 6.7 %. The subthreshold stack in the kit's
+models does not follow that factor exactly: its current at 50 mV is 8 to
+10 % above what its conductance at zero bias predicts. The fit now takes
+the difference of the currents at 5 mV above and below the source, which
+is the conductance that sets f_lc and also cancels the junction leakage.
+The error at tt fell to 4.6 %.
+
+6.2 Inner probe of a deck run outside signoff
+---------------------------------------------
+
+The model bench first ran benches/ac.sp itself, whose probe of the OTA's
+tail (v(xch.xota.tail)) signoff translates for an extracted channel. Run
+by the bench's own ngspice call, the name did not exist and the deck
+stopped. The model bench now runs its own sweep deck, which probes only
+pins.
+
+6.3 Model too slow in Icarus
+----------------------------
+
+The channel model's cutoff testbench ran at about 2,000 model steps a
+second in Icarus, 485 s for one code. The same sources built with Verilator
+ran the three codes in under a second after a 8 s build, so the model
+benches use Verilator, and Icarus keeps the sequencer's logic and reset
+benches.
+
+6.4 Unknown outputs read from a concatenation
+---------------------------------------------
+
+Icarus 13 returned true for $isunknown({en, sync}) with every bit known,
+which gave 9,600 false failures in the first logic bench. The checker tests
+each signal on its own.

@@ -92,6 +92,8 @@ The figures come with these conditions.
   the time step capped at a twentieth of the clock period. The power is
   that of VDD and VREF over 60 whole frames. It leaves out the sequencer,
   whose logic runs in Verilator and draws no current in the simulation.
+  The flow bench gives the sequencer's own power at 960 kHz at tt
+  (flow.power_uw), which the datasheet adds.
 - One system run at tt with four extracted channels took 5 min 56 s on one
   thread (`signoff sim signoff/selkie.toml system --corner tt`).
 - Noise is a .noise analysis of one channel with the mux switched on. The
@@ -111,9 +113,23 @@ The figures come with these conditions.
   CI (`make crossings`). Every figure met its limit there. The smallest
   margin is the step between adjacent codes at fast, 70 C and 1.62 V, 1.531
   against 1.6. The results are in the document Corner crossings, section 2.
-- Open items, each with its reason, are listed in signoff/pending: the
-  model, the sequencer's own benches and flow, two planted faults, the step
-  recovery and the datasheet.
+- The model rows compare the real-number model, fitted at each corner from
+  runs of the tune generator, the pseudo-resistor and the channel's
+  operating points, .ac and .noise, with the extracted channel's f_lc at
+  the codes nearest 12 Hz, 50 Hz and 200 Hz. The logic rows run the
+  sequencer's own testbenches in Icarus, and the flow rows the stock
+  OpenROAD flow on sky130_fd_sc_hd at ss_100C_1v60 and ff_n40C_1v95 with a
+  5 % derate (flow/flow.sh).
+- Four planted faults are caught in the same runs: the buffer's
+  compensation (loop_buffer), a second pseudo-resistor pasted into the
+  channel and its drawing (model_flc), the dead phase removed from the
+  sequencer (logic) and the open via of the drawn channel (lvs).
+- signoff/pending lists what is still open, with its reason: the missed
+  stretch row.
+
+The datasheet (doc/datasheet.rst) describes the IP in full, from the same
+run as these tables, with the step recovery, the tune table, the noise at
+the lead and the model's two-second record.
 
 ## 2 Drawn channel
 
@@ -162,9 +178,10 @@ The top cell's ports are labelled on metal.
 ## 3 Use
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and
-`vlnggen`, Verilator, Yosys, Magic, Netgen, Python 3 with numpy, scipy and
-pytest, a Python with the klayout module ($PYTHON_EXE), and `signoff`, the
-sign-off command of this machine. The last line that `signoff` prints is its
+`vlnggen`, Verilator, Icarus Verilog, Yosys, OpenROAD with the stock flow in
+$FLOW_HOME, Magic, Netgen, Python 3 with numpy, scipy and pytest, a Python
+with the klayout module ($PYTHON_EXE), and `signoff`, the sign-off command
+of this machine. The datasheet's plots also need matplotlib. The last line that `signoff` prints is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending.
 
@@ -186,7 +203,11 @@ took 7 min 12 s on 8 cores.
 
 Other targets are `make sim BENCH=ac CORNER=slow_cold` for one bench at one
 corner, `make signoff` for the full sign-off (`CONFIG=signoff/channel.toml`
-for the drawn channel), and `make crossings` for the corner crossings.
+for the drawn channel), `make crossings` for the corner crossings,
+`make step` for the recovery from a falling electrode step on transistors
+and on the model, and `make record` for the model's two-second record.
+The datasheet's plots and tables are written by
+`python3 scripts/datasheet_plots.py --run build/signoff/selkie --record build/record --out doc`.
 
 ## 4 Layout of the repository
 
@@ -197,13 +218,15 @@ The directories below hold the sources.
 | cells/ | one SPICE subcircuit for each block, and the top level selkie.spice |
 | layout/ | the drawn channel, its OTA and capacitor array, and their drawing primitives |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks, one for each bench of the sign-off |
-| measure/ | post scripts that turn bench output into figures |
+| model/ | the real-number model of channel and multiplexer |
+| flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
+| benches/ | ngspice decks, one for each bench of the sign-off, with the model's decks and testbenches in benches/model/ and the sequencer's in benches/logic/ |
+| measure/ | post scripts that turn bench output into figures, and the model's fit |
 | tests/ | tests of the measurement code, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
-| runs/ | the configuration of the corner crossings, which CI does not run |
-| scripts/ | the README results tables and the layout picture |
-| doc/ | design review, design failures and the corner crossings |
+| runs/ | the configurations of the corner crossings and the step recovery, which CI does not run |
+| scripts/ | the results tables, the datasheet's plots and tables, and the layout picture |
+| doc/ | datasheet, design review, design failures and the corner crossings |
 
 ## 5 References
 

@@ -244,7 +244,7 @@ def write_tables(run, out):
              "",
              ".. _tune-table:",
              "",
-             f"Low cutoff f_lc in Hz against the tune code, from the tune bench of {run}.",
+             f"Low cutoff f_lc in Hz against the tune code, from the tune bench of the sign-off run in {run}.",
              ""]
     lines += list_table(["Code"] + list(TUNE_CORNERS), tune_rows(run))
     sampled, binding = sampled_noise_uvrms(run)

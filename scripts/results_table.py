@@ -65,11 +65,14 @@ def read_rows(path):
 
 def netlist(spec, bench):
     """What the bench's runs simulated: the extracted channel with the other
-    blocks as schematics, schematics alone, or nothing at all."""
+    blocks as schematics, schematics alone, or no analog block."""
     decks = sorted((spec / bench).glob("*/cells.spice")) if bench else []
     if not decks:
         return ""
-    extracted = [EXTRACTED in deck.read_text(errors="replace") for deck in decks]
+    texts = [deck.read_text(errors="replace") for deck in decks]
+    if not any(".subckt" in text.lower() for text in texts):
+        return "no analog block"
+    extracted = [EXTRACTED in text for text in texts]
     if all(extracted):
         return "extracted channel"
     if not any(extracted):

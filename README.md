@@ -63,12 +63,12 @@ spec/table.md and from the decks that the run simulated.
 | Lowest f_lc under mismatch | at most 12 | Hz |  |  |  | 0.1053 to 0.1576 (tt, 10 samples) | extracted channel | met on the schematic |
 | Highest f_lc under mismatch | at least 200 | Hz |  |  |  | 403.8 to 476.2 (tt, 10 samples) | extracted channel | met on the schematic |
 | Output offset, untrimmed, reported as mean and 3 sigma | no limit | mV |  |  |  | -0.9481 to 1.277 (tt, 3sigma of 20 samples) | extracted channel | measured on the schematic (stretch) |
-| Model f_lc against the transistors at three codes | at most 15 | % |  |  |  |  |  | not measured |
-| Self-checking bench around the model | at most 0 |  |  |  |  |  |  | not measured |
-| Unknown outputs after reset, Icarus | at most 0 |  |  |  |  |  |  | not measured |
-| Setup slack at slow and fast corners, 5% derate | at least 0 | ns |  |  |  |  |  | not measured |
-| Hold slack at slow and fast corners, 5% derate | at least 0 | ns |  |  |  |  |  | not measured |
-| Violations after detailed routing | at most 0 |  |  |  |  |  |  | not measured |
+| Model f_lc against the transistors at three codes | at most 15 | % | 4.585 | 4.192 | 7.532 |  | extracted channel | met on the schematic |
+| Self-checking bench around the model | at most 0 |  | 0 |  |  |  | no analog block | met |
+| Unknown outputs after reset, Icarus | at most 0 |  | 0 |  |  |  | no analog block | met |
+| Setup slack at slow and fast corners, 5% derate | at least 0 | ns | 831.5 |  |  |  | no analog block | met |
+| Hold slack at slow and fast corners, 5% derate | at least 0 | ns | 0.1913 |  |  |  | no analog block | met |
+| Violations after detailed routing | at most 0 |  | 0 |  |  |  | no analog block | met |
 | Drain-source voltage of the OTA's input-pair tail | at least 0.1 | V | 0.4755 | 0.2179 | 0.7662 |  | extracted channel | met on the schematic |
 <!-- end of results table of signoff/selkie.toml -->
 

@@ -6,8 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .step import step_recovery
-from .waveform import MeasurementError, check_time_axis, figure, read_table
+from .step import print_figures, step_recovery
+from .waveform import MeasurementError, check_time_axis, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP_S = 0.2
@@ -40,10 +40,7 @@ def main():
 
     wave = read_table(wave_path, names=["time", "v(out)"], min_rows=100)
     check_time_axis(wave["time"], STOP_S * 0.9999, str(wave_path))
-    result = step_recovery(wave["time"], wave["v(out)"], STEP_S, direction=1)
-    figure("recovery_s", result.recovery_s)
-    figure("rail_v", result.rail_v)
-    figure("settled_v", result.settled_v)
+    print_figures(step_recovery(wave["time"], wave["v(out)"], STEP_S, direction=1))
 
 
 if __name__ == "__main__":

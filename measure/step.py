@@ -84,6 +84,12 @@ def step_recovery(time, vout, step_time, direction=1, band_v=BAND_V):
     return StepRecovery(recovery, rail, settled)
 
 
+def print_figures(result):
+    figure("recovery_s", result.recovery_s)
+    figure("rail_v", result.rail_v)
+    figure("settled_v", result.settled_v)
+
+
 def main():
     folder = run_folder()
     meta = read_table(folder / "step.meta", names=["code", "flc", "tstep", "tstop", "vstep", "vout_dc"],
@@ -94,10 +100,7 @@ def main():
 
     # A falling electrode step drives the inverting channel's output up.
     direction = 1 if meta["vstep"][0] > 0 else -1
-    result = step_recovery(wave["time"], wave["v(out)"], step_time, direction)
-    figure("recovery_s", result.recovery_s)
-    figure("rail_v", result.rail_v)
-    figure("settled_v", result.settled_v)
+    print_figures(step_recovery(wave["time"], wave["v(out)"], step_time, direction))
 
 
 if __name__ == "__main__":

@@ -248,7 +248,8 @@ def write_tables(run, out):
              ""]
     lines += list_table(["Code"] + list(TUNE_CORNERS), tune_rows(run))
     sampled, binding = sampled_noise_uvrms(run)
-    lines += ["The noise estimate at the lead comes from .noise of the model bench's band",
+    lines += [".. noise estimate", "",
+              "The noise estimate at the lead comes from .noise of the model bench's band",
               f"run at tt ({run}/spec/model/tt/band), not from a sampled simulation.",
               ""]
     lines += list_table(["Quantity", "uVrms"],

@@ -198,8 +198,9 @@ the sequencer in d_cosim) at the typical corner:
 
 CI (.ci/run) installs the Python packages, builds the sequencer's d_cosim
 library and the layout from source, runs the tests and then `signoff run`
-on each configuration in signoff/. The run behind the tables of section 1
-took 7 min 12 s on 8 cores.
+on each configuration in signoff/. The sign-off runs behind the tables of
+section 1 took 7 min 35 s (signoff/selkie.toml) and 19 s
+(signoff/channel.toml) on 8 cores.
 
 Other targets are `make sim BENCH=ac CORNER=slow_cold` for one bench at one
 corner, `make signoff` for the full sign-off (`CONFIG=signoff/channel.toml`

@@ -238,3 +238,17 @@ benches.
 Icarus 13 returned true for $isunknown({en, sync}) with every bit known,
 which gave 9,600 false failures in the first logic bench. The checker tests
 each signal on its own.
+
+6.5 Faults in the model's testbenches
+-------------------------------------
+
+Three faults were met while the model's benches were first run. The cutoff
+search stopped when its first try lay in the pass band, where the upper
+pole lifts the gain ratio against 1 kHz above one, so a try there now only
+moves the search down by a factor of 4. Under Verilator, $finish inside the
+search loop let the loop run on to its failure message, so the loop now
+ends with break. The band deck kept the high rail in a vector, which the
+next operating point's plot hid, so the value is now held in a control
+variable. The channel model also set its operating point at time zero,
+before a testbench could be sure to have set the code, so it now settles at
+its first step (same figures at tt before and after).

@@ -96,22 +96,24 @@ def fit_leakage(vout, vtune, in_range, gate_table, current_table, table_source_v
     points at every code.
 
     At the highest code in range the stack's drop is negligible, so SUM sits
-    at its output less that drop, which is refined once with the leakage.
+    at its output less that drop. The drop is refined with the leakage, which
+    settles in three passes because it is a small correction.
     """
     codes = [code for code in sorted(vout) if in_range[code]]
     if len(codes) < 2:
         raise MeasurementError("fewer than two codes have an output DC in range")
     top = codes[-1]
+
+    def forward_at(code, v_sum):
+        return shift_source(interpolate_current(gate_table, current_table, vtune[code]),
+                            table_source_v, v_sum, ut)
+
     v_sum = vout[top]
-    leakage = 0.0
     for _ in range(3):
-        def forward_at(code):
-            return shift_source(interpolate_current(gate_table, current_table, vtune[code]),
-                                table_source_v, v_sum, ut)
         drops = {code: vout[code] - v_sum for code in codes}
         code = leakage_code(drops, ut)
-        leakage = stack_leakage(forward_at(code), drops[code], ut)
-        v_sum = vout[top] - stack_drop(forward_at(top), max(leakage, 0.0), ut)
+        leakage = stack_leakage(forward_at(code, v_sum), drops[code], ut)
+        v_sum = vout[top] - stack_drop(forward_at(top, v_sum), max(leakage, 0.0), ut)
     return v_sum, leakage, code
 
 

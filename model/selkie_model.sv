@@ -208,7 +208,6 @@ module selkie_channel #(
             flicker_level[k] = flicker_sigma * gaussian();
         end
         started = 1'b0;
-        #0 settle();
     end
 
     // ------------------------------------------------------------------------
@@ -228,8 +227,11 @@ module selkie_channel #(
                 noise += flicker_level[k];
             end
         end
+        // The operating point waits for the first step, by which time the
+        // testbench has set the code and the input.
         v_in = vin + noise;
         if (!started) begin
+            settle();
             vin_last = v_in;
             started  = 1'b1;
         end

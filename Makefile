@@ -33,7 +33,10 @@ $(COSIM_LIB): rtl/selkie_seq.sv rtl/selkie_seq_cosim.sv
 # ----------------------------------------------------------------------------
 # Drawn channel
 # ----------------------------------------------------------------------------
+# Every drawn GDS also passes the capm.10 query, which signoff's DRC decks
+# do not code.
 layout: $(LAYOUT_GDS)
+	$(KLAYOUT_PYTHON) layout/capm_check.py $(LAYOUT_GDS)
 
 $(LAYOUT_GDS): $(wildcard layout/*.py)
 	mkdir -p $(dir $@)

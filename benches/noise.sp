@@ -30,5 +30,12 @@ echo "vin_uvrms = $&vin_uvrms"
 noise v(out) vsrc dec 40 10 10k
 let vin_wide_uvrms = inoise_total * 1e6
 echo "vin_wide_uvrms = $&vin_wide_uvrms"
+
+* binding band again with the electrode's 10 kOhm noisy
+alterparam electrode_noisy = 1
+reset
+noise v(out) vsrc dec 40 100 10k
+let vin_electrode_uvrms = inoise_total * 1e6
+echo "vin_electrode_uvrms = $&vin_electrode_uvrms"
 .endc
 .end

@@ -40,6 +40,6 @@ XCM  zero   second           sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 * ----------------------------------------------------------------------------
 * Output follower, 1 uA
 * ----------------------------------------------------------------------------
-XMF  VDD    second OUT  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF  VDD    second OUT  OUT  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS  OUT    VBN    VSS  VSS  sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ota

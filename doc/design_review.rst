@@ -50,7 +50,8 @@ calculations on the plan, not simulations.
      - Two devices sharing an uncontacted middle diffusion, the smallest
        contacted diffusion on the input node, and tune figures over the
        codes whose output lies in range, with the others listed.
-     - tune at fast_hot; the model row model_flc is not built yet.
+     - tune at fast_hot, and model_flc at fast_hot, whose fit takes the
+       leakage from the channel's operating points.
    * - R4
      - With bulk-referenced weak-inversion currents the replica cancels the
        slope factor, so a 10 mV tap step gives 1.53 per code at 0 C and a
@@ -65,7 +66,9 @@ calculations on the plan, not simulations.
      - medium
      - The model limits the stack current to its forward current, and the
        recovery time is measured once on transistors.
-     - Not built yet: the model and the recovery run are open items.
+     - `make step` (the falling 300 mV step on the extracted channel and on
+       the model at tt and slow_cold, datasheet section 9) and `make
+       record` (the two-second record through the model).
    * - R6
      - A long-channel input pair at ss, 1.62 V and 0 C needs 1.03 V of
        source-gate voltage, so its tail sits above VDD.

@@ -252,3 +252,24 @@ next operating point's plot hid, so the value is now held in a control
 variable. The channel model also set its operating point at time zero,
 before a testbench could be sure to have set the code, so it now settles at
 its first step (same figures at tt before and after).
+
+7 Second revision of the channel
+================================
+
+7.1 Output clipped at 4 mVpp
+----------------------------
+
+The stretch row thd_large read 6.09 % at slow_cold on the extracted channel
+(sign-off run of dae61ce), against 1 %. The stack conducts exponentially
+when OUT falls below SUM and saturates when it rises, so a tone lifts the
+output DC until the mean current is zero, from 0.600 V to 0.738 V at 4 mVpp
+(schematic). The follower's body sat on VSS, which raised its threshold to
+0.634 V at 0.6 V of source-body voltage, and at 1.62 V the second stage's
+load left saturation near OUT = 0.82 to 0.85 V, so the tone's top was
+clipped. The follower now sits in an isolated p-well in a deep n-well with
+its body on OUT. On the schematic (thd at 4 mVpp, `signoff sim
+signoff/selkie.toml thd --schematic --at vin_pp=0.004`) the row reads
+0.549 %, 0.140 % and 0.106 % at slow_cold, tt and fast_hot. fhc rose to
+9.70 kHz at slow_cold and 12.31 kHz at fast_hot (ac, schematic), and the
+channel's phase margin stays at 91.6 and 91.0 deg (loop_channel,
+schematic), so the Miller capacitor was kept at 54 um by 54 um.

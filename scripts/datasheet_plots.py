@@ -213,9 +213,18 @@ def tune_rows(run):
             elif not OUT_MIN_V <= result.vout <= OUT_MAX_V:
                 cells.append(f"rails ({result.vout:.2f} V)")
             else:
-                cells.append("no cutoff in the sweep")
+                cells.append(left_out_label(result.note))
         rows.append(cells)
     return rows
+
+
+def left_out_label(note):
+    """Why a code in range has no cutoff, from the band measurement."""
+    if "outside the pass band" in note:
+        return "pass band past 1 kHz"
+    if "no lower -3 dB point" in note:
+        return "f_lc below the sweep"
+    return note
 
 
 def sampled_noise_uvrms(run, low_hz=100.0, high_hz=1e5):

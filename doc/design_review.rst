@@ -176,3 +176,158 @@ calculations on the plan, not simulations.
        which the fit from one pseudores block cannot see.
      - The stack_doubled fault in signoff/selkie.toml, which fails
        model_flc while the bench still prints its figure.
+
+2 Findings on the built front end
+=================================
+
+The landed front end was read again as at a design review: the netlists and
+benches with a sign-off run's operating points and waveforms, the drawn
+channel from its GDS, the model, the logic, the flow and the documents
+against the run's values. The plan for the second revision was then read
+for faults between its parts (P1 to P5). Each finding below has its failing
+case, its severity, the fix and what covers it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The stack's rectification lifts OUT by about 140 mV at 4 mVpp, and
+       the follower, with its body on VSS, leaves too little swing above
+       that at 1.62 V. THD at 4 mVpp was 6.09 % at slow_cold (extracted).
+     - high
+     - The follower sits in an isolated p-well in a deep n-well with its
+       body on OUT. A stack whose gates follow its middle node was set
+       aside (P5).
+     - thd_large at every corner on the extracted channel, with gain,
+       noise, fhc, the tune rows, loop_channel and the mismatch rows in
+       the same run, and lvs of the channel, which matches the follower's
+       body to OUT.
+   * - R18
+     - The stack lay bare to light with one tap strip beside it. About
+       36 fA more at SUM fails tune_step at fast_hot, and a picoampere of
+       photocurrent makes 12 Hz unreachable.
+     - high
+     - The stack under a plain VSS metal plate that is no capm, inside a
+       p+ ring on VSS and an n-well ring on VDD, with its wires out on
+       met2.
+     - The cover share measured from the GDS by layout/cover_report.py
+       (run by make layout), and tune_step at fast_hot.
+   * - R19
+     - The Miller capacitor straddled 12 poly, 5 li and 2 met1 shapes,
+       which capm.10 forbids and neither of signoff's DRC decks codes.
+     - high
+     - The Miller capacitor moved beside the OTA's devices, so nothing lies
+       under it. layout/capm_check.py fails on any shape that overlaps a
+       capm without lying wholly inside it, and a pending row marked
+       'tool:' records the decks' gap.
+     - make layout and CI on every drawn GDS, and tests/test_capm_check.py
+       (a straddling poly fails, a device wholly inside a capm passes, the
+       drawing of dae61ce fails with 12 poly, 5 li and 2 met1).
+   * - R20
+     - The model's multiplexer and buffer were fixed numbers at every
+       corner, with no slew and no held charge, and nothing compared them
+       with the transistors.
+     - high
+     - Time constant, slew rate and held charge fitted at each corner from
+       a short mux4 and outbuf transient, and the model compared with that
+       transient early in the slot and in the dead phase.
+     - The model bench's multiplexer comparison row and its crosstalk
+       figure, and tests of the fit on synthetic transients.
+   * - R21
+     - The model settled on whatever TUNE held at its first step, so Icarus
+       and Verilator disagreed on an unknown code.
+     - high
+     - The model settles only on a known code, stops with an error on an
+       unknown code after reset, and can be told to settle again.
+     - A model test with TUNE unknown and then known, in Icarus and in
+       Verilator.
+   * - R22
+     - The parameter file was checked by its line count, so a repeated key
+       in place of another loaded and gave NaN.
+     - medium
+     - Every key exactly once, positive capacitances, U_T and pole, else an
+       error naming the key. The three corners' fit files are committed as
+       generated files with their make target.
+     - A model test with damaged files.
+   * - R23
+     - SUM, OUT and INN each hung on a single cut at some connection.
+     - medium
+     - Two cuts or more on every connection of those nets. The layout fault
+       removes the whole cut array of one connection.
+     - The cut count from the GDS by layout/cut_report.py (run by make
+       layout), and the layout_open_via fault, which fails lvs.
+   * - R24
+     - The channel was 37 848 um2 against its 30 000 um2 budget, mostly for
+       its outer ring of full dummy units.
+     - medium
+     - A narrow dummy strip in place of the ring, a narrower routing
+       channel and SUM straight down to INN.
+     - channel.area_um2 as a goal of at most 30 000 in
+       signoff/channel.toml.
+   * - R25
+     - The tail headroom row held the tail's VSD to 0.1 V, below the tail's
+       own vdsat of 0.137 V at slow_cold, so a tail in triode passed.
+     - medium
+     - The bound rose to 0.19 V, vdsat plus 50 mV. vdsat itself is not
+       probed, because the extracted channel renumbers its devices (P4).
+     - tail_headroom at slow_cold.
+   * - R26
+     - Documents contradicted the run: the tune table's labels above the
+       pass band, this table's open items, the electrode's noise, the
+       Icarus time of the model, the record bench's SYNC comment.
+     - low
+     - Each corrected from a run. The noise bench prints a second figure
+       with the electrode's 10 kOhm noisy.
+     - noise.vin_electrode_uvrms beside the binding figure, and the
+       datasheet tables generated from the sign-off run.
+   * - R27
+     - Run at every usable code, the model read 2 to 6 % low at tt and
+       slow_cold and up to 16 % low at fast_hot, where model_flc at three
+       codes saw 4.2 to 7.5 %.
+     - medium
+     - The cause found and the worst error over every usable code between
+       12 Hz and 200 Hz printed at each corner.
+     - The model bench's worst-error figure at every corner.
+   * - P1
+     - A drawn outbuf leaves the loop bench no place for its probe, which
+       sits inside the buffer's wrapper today.
+     - high
+     - The leaf named outbuf becomes the open-loop amplifier with INN as a
+       port, and the unity-gain tie moves to its instance.
+     - Not built yet: the periphery's drawing. loop_buffer in
+       signoff/periphery.toml stands on the pending list.
+   * - P2
+     - A stack shielded by a dummy unit of the array puts diffusion under a
+       capm, and a query that fails on anything under a capm would fail
+       that design and every OTA device under the Miller capacitor.
+     - high
+     - The shield is a plain VSS metal plate, and the query checks
+       straddling as the rule states, with a test of both cases.
+     - tests/test_capm_check.py and the capm query on the drawn channel.
+   * - P3
+     - At the sample point the buffer's residual is e^-22 of the step, so a
+       comparison there cannot see a doubled time constant.
+     - high
+     - The model is compared with its own fit transient early in the slot
+       and in the dead phase.
+     - The model bench's multiplexer comparison row and its test with a
+       doubled time constant and slew rate.
+   * - P4
+     - A vdsat probe in ac.sp voids every row of the deck on the extracted
+       channel, whose devices are renumbered.
+     - medium
+     - The tail row's bound is raised instead (R25).
+     - tail_headroom.
+   * - P5
+     - A stack whose gates follow its middle node needs a contacted middle
+       node, a gate shifter per channel, a new model law and a new leakage
+       budget.
+     - medium
+     - Set aside for the deep n-well follower of R17.
+     - thd_large and model_flc at every corner.

@@ -226,11 +226,13 @@ pins.
 6.3 Model too slow in Icarus
 ----------------------------
 
-The channel model's cutoff testbench ran at about 2,000 model steps a
-second in Icarus, 485 s for one code. The same sources built with Verilator
-ran the three codes in under a second after a 8 s build, so the model
-benches use Verilator, and Icarus keeps the sequencer's logic and reset
-benches.
+The channel model's cutoff testbench is slow in Icarus: at dae61ce, vvp
+took 116 s of wall time for code 13 (10.48 Hz, 2.16 s of simulated time)
+with the fit of a tt run of the model bench. An earlier note gave 485 s
+for one code, a figure that no kept run supports. The same sources built
+with Verilator ran the three codes in under a second after a 8 s build, so
+the model benches use Verilator, and Icarus keeps the sequencer's logic
+and reset benches and the model's test of an unknown code.
 
 6.4 Unknown outputs read from a concatenation
 ---------------------------------------------

@@ -7,13 +7,19 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from layers import CAPM, LABEL, MET3, MET4, VIA3  # noqa: E402
+from devices import via as via_stack  # noqa: E402
+from layers import CAPM, LABEL, MET2, MET3, MET4, VIA3  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Geometry (um)
 # ----------------------------------------------------------------------------
+# The outer dummies are a strip of narrow units. An edge unit of the core
+# sees the strip across the same gap, with the same capm, met3 and met4 edges
+# and straps, as a full dummy would show it, so Cin and Cf keep one
+# neighbourhood.
 UNIT         = 10.0   # capm side
-SITES        = 13     # 11 x 11 core and a ring of dummies
+STRIP        = 1.2    # capm width of the outer dummy strip
+SITES        = 13     # 11 x 11 core and the strip around it
 GAP          = 2.0
 GAP_CENTRE   = 3.6    # the two row gaps beside Cf, for the OUT and IN wires
 PLATE_EDGE   = 0.3    # met3 beyond capm on the IN and VSS plates
@@ -24,17 +30,19 @@ IN_MOAT      = 0.6
 STRAP_INSET  = 0.3
 VIA          = 0.2
 VIA_PITCH    = 0.6
-VIA_COUNT    = 15
+VIA_MARGIN   = 0.5    # via3 inside the capm edge
 LINK         = 1.0
 OUT_WIDTH    = 0.6
 IN_WIDTH     = 0.8
 SUM_WIDTH    = 1.0
 PORT_LENGTH  = 1.0
 TIE_SPACE    = 0.3    # tie via3 to capm
+OUT_DROP     = (0.8, 0.6)  # via2 under the OUT wire, two cuts
+OUT_RUN      = 0.5    # OUT's met2 under the left strip
 
 CENTRE       = SITES // 2
 SUM_COLUMNS  = (4, 8)  # vertical SUM links
-SUM_EXIT_ROW = 4       # SUM leaves in the gap above this row, on the right
+EXIT_COLUMNS = range(4, 8)  # SUM may leave below the gap right of these
 
 # Magic wants unrelated met3 at least 1.34 um from any capm.
 assert CF_EDGE + CF_MOAT >= 1.34
@@ -45,6 +53,10 @@ assert (GAP_CENTRE - max(IN_WIDTH, OUT_WIDTH)) / 2 >= 1.34
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
+def size(index):
+    return STRIP if index in (0, SITES - 1) else UNIT
+
+
 def role(row, col):
     if row in (0, SITES - 1) or col in (0, SITES - 1):
         return "dummy"
@@ -63,15 +75,34 @@ def row_gaps():
 
 def origins(gaps):
     edges = [PLATE_EDGE]
-    for gap in gaps:
-        edges.append(edges[-1] + UNIT + gap)
+    for index, gap in enumerate(gaps):
+        edges.append(edges[-1] + size(index) + gap)
     return edges
+
+
+def vias_along(length):
+    count = int((length - 2 * VIA_MARGIN - VIA) / VIA_PITCH + 1e-6) + 1
+    offset = (length - (count - 1) * VIA_PITCH - VIA) / 2
+    return [offset + index * VIA_PITCH for index in range(count)]
+
+
+def dummy_columns():
+    """met3 x extents of the dummies in the lowest row of the core."""
+    xs = origins([GAP] * (SITES - 1))
+    return [(xs[col] - PLATE_EDGE, xs[col] + size(col) + PLATE_EDGE)
+            for col in range(1, SITES - 1) if role(1, col) == "dummy"]
+
+
+def exit_gaps():
+    """x of the column gaps that SUM can leave the array by."""
+    xs = origins([GAP] * (SITES - 1))
+    return {col: xs[col] + UNIT + GAP / 2 for col in EXIT_COLUMNS}
 
 
 # ----------------------------------------------------------------------------
 # Drawing
 # ----------------------------------------------------------------------------
-def draw(layout):
+def draw(layout, exit_column=EXIT_COLUMNS[-1]):
     dbu = layout.dbu
     cell = layout.create_cell("cap_array")
 
@@ -88,11 +119,11 @@ def draw(layout):
     gy = row_gaps()
     xs = origins(gx)
     ys = origins(gy)
-    width = xs[-1] + UNIT + PLATE_EDGE
-    height = ys[-1] + UNIT + PLATE_EDGE
+    width = xs[-1] + size(SITES - 1) + PLATE_EDGE
+    height = ys[-1] + size(SITES - 1) + PLATE_EDGE
 
     def capm(row, col):
-        return (xs[col], ys[row], xs[col] + UNIT, ys[row] + UNIT)
+        return (xs[col], ys[row], xs[col] + size(col), ys[row] + size(row))
 
     def tile(row, col):
         left = gx[col - 1] / 2 if col > 0 else GAP / 2
@@ -109,17 +140,14 @@ def draw(layout):
     capm_region = db.Region()
     via_region = db.Region()
     met4_region = db.Region()
-    offset = (UNIT - (VIA_COUNT - 1) * VIA_PITCH - VIA) / 2
     for row, col in sites:
         x1, y1, x2, y2 = capm(row, col)
         capm_region.insert(ibox(x1, y1, x2, y2))
         met4_region.insert(ibox(x1 + STRAP_INSET, y1 + STRAP_INSET,
                                 x2 - STRAP_INSET, y2 - STRAP_INSET))
-        for i in range(VIA_COUNT):
-            for j in range(VIA_COUNT):
-                vx = x1 + offset + i * VIA_PITCH
-                vy = y1 + offset + j * VIA_PITCH
-                via_region.insert(ibox(vx, vy, vx + VIA, vy + VIA))
+        for vx in vias_along(x2 - x1):
+            for vy in vias_along(y2 - y1):
+                via_region.insert(ibox(x1 + vx, y1 + vy, x1 + vx + VIA, y1 + vy + VIA))
 
     # bottom plates
     shrink = round((GAP / 2 - PLATE_EDGE) / dbu)
@@ -150,6 +178,11 @@ def draw(layout):
     def link(first, second):
         (xa, ya), (xb, yb) = centre(*first), centre(*second)
         half = LINK / 2
+        # along the strip the link keeps to the strip's own met4
+        along_row = first[0] == second[0] and size(first[0]) == STRIP
+        along_column = first[1] == second[1] and size(first[1]) == STRIP
+        if along_row or along_column:
+            half = STRIP / 2 - STRAP_INSET
         if ya == yb:
             return (xa, ya - half, xb, ya + half)
         return (xa - half, ya, xa + half, yb)
@@ -164,7 +197,7 @@ def draw(layout):
             vertical = other[0] != row
             if pair == ("dummy", "dummy"):
                 crosses_out = vertical and col == 0 and row == CENTRE - 1
-                crosses_sum = vertical and col == SITES - 1 and row == SUM_EXIT_ROW
+                crosses_sum = not vertical and row == 0 and col == exit_column
                 if not (crosses_out or crosses_sum):
                     vss_links.append(((row, col), other))
             elif "dummy" not in pair:
@@ -173,13 +206,13 @@ def draw(layout):
                 # no SUM strap crosses the OUT gap
                 elif col in SUM_COLUMNS and not (row == CENTRE - 1 and col < CENTRE):
                     sum_links.append(((row, col), other))
-    sum_links.append(((SUM_EXIT_ROW, SITES - 2), (SUM_EXIT_ROW + 1, SITES - 2)))
 
     for pair in sum_links + vss_links:
         met4_region.insert(ibox(*link(*pair)))
 
-    sum_y = ys[SUM_EXIT_ROW] + UNIT + gy[SUM_EXIT_ROW] / 2
-    sum_wire = (centre(SUM_EXIT_ROW, SITES - 2)[0], sum_y - SUM_WIDTH / 2, width, sum_y + SUM_WIDTH / 2)
+    # SUM leaves downwards from the row link, between two strip pieces
+    sum_x = xs[exit_column] + UNIT + GAP / 2
+    sum_wire = (sum_x - SUM_WIDTH / 2, 0.0, sum_x + SUM_WIDTH / 2, centre(1, exit_column)[1])
     met4_region.insert(ibox(*sum_wire))
 
     # VSS plate ties
@@ -210,14 +243,19 @@ def draw(layout):
                           (MET3, (in_m3 + vss_m3 + out_m3))):
         cell.shapes(layout.layer(*layer)).insert(shapes)
 
+    # OUT drops to met2 in its gap and runs down under the left strip
+    out_x = xs[0] + STRIP / 2
+    half = OUT_DROP[0] / 2, OUT_DROP[1] / 2
+    via_stack(cell, MET2, MET3, out_x - half[0], out_y - half[1], out_x + half[0], out_y + half[1])
+    cell.shapes(layout.layer(*MET2)).insert(db.DBox(out_x - OUT_RUN / 2, 0.0, out_x + OUT_RUN / 2, out_y))
+
     # ports
-    vss_site = capm(0, CENTRE)
+    strip_top = ys[0] + STRIP + PLATE_EDGE
     ports = {
-        "OUT": (MET3, db.DBox(0.0, out_y - OUT_WIDTH / 2, PORT_LENGTH, out_y + OUT_WIDTH / 2)),
+        "OUT": (MET2, db.DBox(out_x - OUT_RUN / 2, 0.0, out_x + OUT_RUN / 2, PORT_LENGTH)),
         "IN":  (MET3, db.DBox(0.0, in_y - IN_WIDTH / 2, PORT_LENGTH, in_y + IN_WIDTH / 2)),
-        "SUM": (MET4, db.DBox(width - PORT_LENGTH, sum_wire[1], width, sum_wire[3])),
-        "VSS": (MET4, db.DBox(vss_site[0] + STRAP_INSET, vss_site[1] + STRAP_INSET,
-                              vss_site[2] - STRAP_INSET, vss_site[3] - STRAP_INSET)),
+        "SUM": (MET4, db.DBox(sum_wire[0], 0.0, sum_wire[2], PORT_LENGTH)),
+        "VSS": (MET3, db.DBox(0.0, 0.0, width, strip_top)),
     }
     assert cell.dbbox() == db.DBox(0.0, 0.0, width, height)
     return cell, ports

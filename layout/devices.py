@@ -6,9 +6,9 @@ import math
 
 import klayout.db as db
 
-from layers import (CAPM, DIFF, LABEL, LI, LICON, LVTN, MCON, MET1, MET2,
-                    MET3, MET4, NPC, NSDM, NWELL, POLY, POLYRES, PSDM, RPM,
-                    TAP, VIA1, VIA2, VIA3)
+from layers import (CAPM, DIFF, DNWELL, LABEL, LI, LICON, LVTN, MCON, MET1,
+                    MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, POLYRES, PSDM,
+                    RPM, TAP, VIA1, VIA2, VIA3)
 
 GRID = 0.005
 
@@ -50,6 +50,14 @@ RES_PSDM          = 0.11
 RES_NPC           = 0.095
 RES_RPM           = 0.2
 RES_RPM_WIDTH     = 1.27
+
+# deep n-well ring
+# The ring's n-well reaches DNWELL_INSIDE into the deep n-well, more than the
+# 1.03 um that the hole needs, so that its n-tap fits wholly inside the deep
+# n-well.
+DNWELL_INSIDE     = 1.6
+DNWELL_OUTSIDE    = 0.4
+RING_TAP_INSET    = 0.4
 
 # cap_mim_m3_1
 MIM_M3_ENCLOSURE  = 0.14
@@ -151,11 +159,13 @@ def licons(cell, area):
 # MOS
 # ----------------------------------------------------------------------------
 
-def mos(cell, x, y, w, l, fingers, kind="nfet", lvt=False, sd=0.4, gates="top", body=True):
+def mos(cell, x, y, w, l, fingers, kind="nfet", lvt=False, sd=0.4, gates="top", body=True,
+        pad=GATE_PAD, rows=1):
     """Fingers with vertical gates, diffusion from (x, y). gates is the side
     of the gate contacts ('top', 'bottom', 'none'), or a list with one side
-    for each finger. Every source and drain column gets licons, li and a met1
-    strap over its full width.
+    for each finger. pad is the gate contact's length along the gate and rows
+    its rows of licons. Every source and drain column gets licons, li and a
+    met1 strap over its full width.
 
     Returns a dict: diff (box), gates (poly boxes), pads (li box of each gate
     contact, None where there is none), sd (met1 straps, left to right)."""
@@ -172,7 +182,7 @@ def mos(cell, x, y, w, l, fingers, kind="nfet", lvt=False, sd=0.4, gates="top", 
     result = {"diff": diff, "gates": [], "pads": [], "sd": []}
 
     # gates and their pads
-    reach = POLY_ENDCAP + GATE_PAD_GAP + GATE_PAD
+    reach = POLY_ENDCAP + GATE_PAD_GAP + pad
     for index, side in enumerate(sides):
         left = x + sd + index * (l + sd)
         bottom = y - (reach if side == "bottom" else POLY_ENDCAP)
@@ -181,8 +191,8 @@ def mos(cell, x, y, w, l, fingers, kind="nfet", lvt=False, sd=0.4, gates="top", 
         if side == "none":
             result["pads"].append(None)
             continue
-        middle = y + w + reach - GATE_PAD / 2 if side == "top" else y - reach + GATE_PAD / 2
-        result["pads"].append(gate_contact(cell, left, middle, left + l))
+        middle = y + w + reach - pad / 2 if side == "top" else y - reach + pad / 2
+        result["pads"].append(gate_contact(cell, left, middle, left + l, rows))
 
     # source and drain columns
     for index in range(fingers + 1):
@@ -195,14 +205,15 @@ def mos(cell, x, y, w, l, fingers, kind="nfet", lvt=False, sd=0.4, gates="top", 
     return result
 
 
-def gate_contact(cell, left, middle, right):
-    """Row of poly licons across a gate from left to right at height middle.
-    Returns the li box over them."""
-    area = db.DBox(left + 0.08, middle - LICON_SIZE / 2, right - 0.08, middle + LICON_SIZE / 2)
+def gate_contact(cell, left, middle, right, rows=1):
+    """Poly licons across a gate from left to right, in rows centred at
+    height middle. Returns the li box over them."""
+    half = (rows * LICON_SIZE + (rows - 1) * LICON_SPACE) / 2
+    area = db.DBox(left + 0.08, middle - half, right - 0.08, middle + half)
     licons(cell, area)
     span = centres(area.left, area.right, LICON_SIZE, LICON_SPACE)
-    rect(cell, NPC, span[0] - 0.185, middle - 0.185, span[-1] + 0.185, middle + 0.185)
-    return rect(cell, LI, left, middle - 0.17, right, middle + 0.17)
+    rect(cell, NPC, span[0] - 0.185, middle - half - 0.1, span[-1] + 0.185, middle + half + 0.1)
+    return rect(cell, LI, left, middle - half - 0.085, right, middle + half + 0.085)
 
 
 def join_gates(cell, result, side="top"):
@@ -234,6 +245,18 @@ def tap(cell, x1, y1, x2, y2, kind="p", metal=MET1):
     if metal != MET1:
         plate = via(cell, MET1, metal, diff.left, diff.bottom, diff.right, diff.top)
     return plate
+
+
+def isolated_pwell(cell, hole):
+    """Deep n-well under hole with its n-well ring, and an n-tap in li down
+    the ring's left side. hole is the isolated p-well. Returns the tap's li."""
+    deep = box(cell, DNWELL, grown(hole, DNWELL_INSIDE))
+    ring = db.Region(db.Box(grown(deep, DNWELL_OUTSIDE).to_itype(cell.layout().dbu)))
+    ring -= db.Region(db.Box(hole.to_itype(cell.layout().dbu)))
+    cell.shapes(cell.layout().layer(*NWELL)).insert(ring)
+    left = deep.left + RING_TAP_INSET
+    return tap(cell, left, deep.bottom + RING_TAP_INSET, left + 0.5, deep.top - RING_TAP_INSET,
+               "n", metal=LI)
 
 
 # ----------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 
 # drawing layers (layer, datatype)
 NWELL = (64, 20)
+DNWELL = (64, 18)
 DIFF  = (65, 20)
 TAP   = (65, 44)
 POLY  = (66, 20)

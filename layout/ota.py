@@ -7,80 +7,89 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (join_gates, label, mim, mos, rect, res_high_po, tap,  # noqa: E402
-                     via, via_at)
+from devices import (isolated_pwell, join_gates, label, mim, mos, rect,  # noqa: E402
+                     res_high_po, tap, via, via_at)
 from layers import LI, MET1, MET2, MET3, MET4, NWELL  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Geometry (um)
 # ----------------------------------------------------------------------------
+# Floorplan, left to right: the Miller capacitor, a column of the small
+# devices, the input pair. Nothing is drawn under the capacitor.
+
+# Miller capacitor
+XCM_X, XCM_Y = 0.14, 1.5
+XCM_SIDE     = 54.0
+ISLAND_X     = 55.74          # top-plate drop, 1.46 beyond the bottom plate
+TAB_X        = 55.1           # bottom-plate tab to second
 
 # input pair: two halves of ten two-finger units, a dummy at each half's ends
 PAIR_W       = 50.0
 PAIR_L       = 0.5
 PAIR_UNITS   = "ABBAABBAAB"   # left half; the right half is its mirror image
-PAIR_X       = 58.0           # n-well edge
+PAIR_X       = 96.7           # n-well edge
 PAIR_Y       = 4.0            # diffusion bottom
+PAIR_PAD     = 0.7            # two rows of contacts on every gate
 SD           = 0.4
 TAP_WIDTH    = 0.5
 TAP_GAP      = 0.4
 
 # tail source and second-stage load, in one VDD n-well
-XMT_X, XMT_Y = 2.5, 3.0
-XMP3_X       = 13.6
-NTAP_X       = 12.3
-VDD_WELL     = (2.0, 2.6, 18.8, 13.5)
+XMT_X, XMT_Y = 56.2, 3.0
+XMP3_X       = 67.3
+NTAP_X       = 66.0
+VDD_WELL     = (55.7, 2.6, 72.5, 13.5)
 
-# output follower
-XMS_X, XMS_Y = 2.0, 16.5
-XMF_X        = 8.0
-
-# second-stage common source and mirror
-XMN2_X, XMN2_Y = 3.5, 28.8
-XMN2_GATE_X    = 12.0
-MIRROR_X       = 21.8
-MIRROR_Y       = 28.8
-MIRROR_ROW     = 3.16         # both rows' gate pads coincide
+# output follower in its isolated p-well, and its sink
+XMF_X, XMF_Y = 83.1, 4.1
+XMF_TAP      = 0.6            # diffusion to the p-well tap
+WELL_MARGIN  = 0.6            # hole edge to diffusion and tap
+XMS_X, XMS_Y = 89.6, 4.1
 
 # nulling resistor: ten 20 um segments in series
-XRZ_X, XRZ_Y = 40.0, 2.0
+XRZ_X, XRZ_Y = 56.0, 15.6
 XRZ_SEGMENTS = 10
 XRZ_LENGTH   = 20.0
 XRZ_PITCH    = 1.5
 
-# Miller capacitor over the small devices
-XCM_X, XCM_Y = 1.0, 2.6
-XCM_SIDE     = 54.0
-ISLAND_X     = 56.6
+# mirror, and the second-stage common source under it
+MIRROR_X     = 63.0
+MIRROR_Y     = 44.0
+MIRROR_ROW   = 3.16           # both rows' gate pads coincide
+XMN2_X       = 79.4           # source column on the VSS trunk
+XMN2_Y       = 38.5
+XMN2_GATE_X  = 88.0
+VSS_X        = 79.6           # VSS trunk, the mirror's middle column
 
-# substrate tap beside the VSS pin
-PTAP         = (21.0, 0.8, 38.0, 1.3)
+# substrate tap at the foot of the VSS trunk
+PTAP         = (73.5, 0.6, 79.76, 1.1)
 
 # horizontal met2 tracks (centre y)
+VSS_LOW_Y     = 10.0
 TAIL_Y        = 12.0
 VDD_Y         = 13.9
-VBN_Y         = 15.92
-OUT_Y         = 18.0
-SECOND_Y      = 24.0
-ZERO_Y        = 25.6
-LOW_FIRST2_Y  = 27.25
-LOW_FIRST1_Y  = 28.25
-HIGH_FIRST1_Y = 35.75
-HIGH_FIRST2_Y = 36.85
-VSS_Y         = 37.95
+SECOND_Y      = 14.9
+ZERO_Y        = 40.6
+LOW_FIRST2_Y  = 42.45
+LOW_FIRST1_Y  = 43.45
+HIGH_FIRST1_Y = 50.95
+HIGH_FIRST2_Y = 52.05
 TRACK         = 0.5
+STRAP_VIA     = 0.8           # two via1 cuts on a 0.32 um strap
+
+# OUT rises on met3 from the follower to its pin
+OUT_X        = 85.3
+OUT_WIDTH    = 0.8
 
 # pins
 TOP          = 57.0
 PIN_LENGTH   = 1.0
 PIN_WIDTH    = 0.5
-OUT_X        = 1.0
-VBN_X        = 0.25
-VDD_X        = 2.7
-VBP_X        = 9.3
-VSS_X        = 38.4
-INP_X        = 90.0
-INN_X        = 97.0
+VDD_X        = 56.6
+VBP_X        = 63.0
+VBN_X        = 92.0
+INP_X        = 128.7
+INN_X        = 100.0
 
 
 def hline(cell, layer, x1, x2, y, width=TRACK):
@@ -99,9 +108,11 @@ def pin(cell, x, y, edge):
 
 
 def strap(cell, column, y):
-    """Stretch a met1 source or drain strap to height y, with a via1 to met2 there."""
-    rect(cell, MET1, column.left, min(column.bottom, y - 0.16), column.right, max(column.top, y + 0.16))
-    return via(cell, MET1, MET2, column.left, y - 0.16, column.right, y + 0.16)
+    """Stretch a met1 source or drain strap to height y, with two via1 cuts to
+    met2 there."""
+    rect(cell, MET1, column.left, min(column.bottom, y - STRAP_VIA / 2), column.right,
+         max(column.top, y + STRAP_VIA / 2))
+    return via(cell, MET1, MET2, column.left, y - STRAP_VIA / 2, column.right, y + STRAP_VIA / 2)
 
 
 def stretch(cell, column, y):
@@ -120,7 +131,7 @@ def pair_half(cell, x, units):
     first = "bottom" if sides[0] == "top" else "top"
     last = "bottom" if sides[-1] == "top" else "top"
     result = mos(cell, x, PAIR_Y, PAIR_W, PAIR_L, len(sides) + 2, kind="pfet", sd=SD,
-                 gates=[first] + sides + [last], body=False)
+                 gates=[first] + sides + [last], body=False, pad=PAIR_PAD, rows=2)
     nets = ["tail"] * (len(sides) + 3)
     for index, unit in enumerate(units):
         nets[2 + 2 * index] = "first1" if unit == "A" else "first2"
@@ -158,9 +169,9 @@ def pair(cell):
     for result, nets in halves:
         for column, net in zip(result["sd"], nets):
             for y in buses[net]:
-                via(cell, MET1, MET2, column.left, y - 0.25, column.right, y + 0.25)
+                via(cell, MET1, MET2, column.left, y - STRAP_VIA / 2, column.right, y + STRAP_VIA / 2)
     for plate in taps:
-        via(cell, MET1, MET2, plate.left, TAIL_Y - 0.25, plate.right, TAIL_Y + 0.25)
+        via(cell, MET1, MET2, plate.left, TAIL_Y - STRAP_VIA / 2, plate.right, TAIL_Y + STRAP_VIA / 2)
 
     # gate lines, INN over the top pads and INP under the bottom pads
     # The met1 lines pass over the dummy pads, which get no mcon, so the
@@ -171,9 +182,8 @@ def pair(cell):
                 if pad is not None and 0 < gate < len(result["pads"]) - 1
                 and (pad.bottom > PAIR_Y + PAIR_W) == (side == "top")]
         for pad in pads:
-            via_at(cell, LI, MET1, pad.center().x, pad.center().y, 0.34)
-        middle = pads[0].center().y
-        lines[net] = rect(cell, MET1, pads[0].left, middle - 0.2, pads[-1].right, middle + 0.2)
+            via(cell, LI, MET1, pad.left, pad.bottom, pad.right, pad.top)
+        lines[net] = rect(cell, MET1, pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
     return lines
 
 
@@ -189,7 +199,7 @@ def draw(layout):
     lines = pair(cell)
     for name, x, edge in (("INN", INN_X, TOP), ("INP", INP_X, 0)):
         y = lines[name].center().y
-        via_at(cell, MET1, MET2, x, y, 0.4)
+        via(cell, MET1, MET2, x - 0.45, y - 0.3, x + 0.45, y + 0.3)
         ports[name] = (MET2, pin(cell, x, y, edge))
 
     # tail source and second-stage load
@@ -199,44 +209,58 @@ def draw(layout):
     rect(cell, NWELL, *VDD_WELL)
     vbp = join_gates(cell, xmt, "bottom")
     rect(cell, LI, vbp.right, vbp.bottom, xmp3["pads"][0].left, vbp.top)
-    via_at(cell, LI, MET2, VBP_X, vbp.center().y)
+    via(cell, LI, MET2, VBP_X - 0.4, vbp.bottom, VBP_X + 0.4, vbp.top)
     ports["VBP"] = (MET2, pin(cell, VBP_X, vbp.center().y, 0))
 
     for column in (xmt["sd"][0], xmt["sd"][2], xmp3["sd"][0], ntap):
         strap(cell, column, VDD_Y)
-    hline(cell, MET2, XMT_X, XMP3_X + 0.4, VDD_Y, 0.6)
-    ports["VDD"] = (MET2, pin(cell, VDD_X, VDD_Y, 0))
     strap(cell, xmt["sd"][1], TAIL_Y)
     hline(cell, MET2, xmt["sd"][1].center().x, MIRROR_X, TAIL_Y)
 
-    # output follower
-    xms = mos(cell, XMS_X, XMS_Y, 2, 4, 1, kind="nfet", gates="bottom")
-    xmf = mos(cell, XMF_X, XMS_Y, 4, 1, 1, kind="nfet", lvt=True, gates="top")
-    tap(cell, XMS_X, XMS_Y + 2.5, XMS_X + 4.8, XMS_Y + 3.0, "p", metal=LI)
-    rect(cell, MET1, xms["sd"][1].left, XMS_Y + 0.1, xmf["sd"][0].right, XMS_Y + 0.5)
-    strap(cell, xms["sd"][1], OUT_Y)
-    hline(cell, MET2, OUT_X, xms["sd"][1].center().x, OUT_Y)
-    ports["OUT"] = (MET2, pin(cell, OUT_X, OUT_Y, TOP))
-    vbn = xms["pads"][0]
-    via_at(cell, LI, MET2, vbn.center().x, vbn.center().y)
-    hline(cell, MET2, VBN_X, vbn.center().x, VBN_Y)
-    ports["VBN"] = (MET2, pin(cell, VBN_X, VBN_Y, 0))
-    strap(cell, xmf["sd"][1], VDD_Y)
+    # output follower in its isolated p-well
+    xmf = mos(cell, XMF_X, XMF_Y, 4, 1, 1, kind="nfet", lvt=True, gates="top")
+    source = xmf["sd"][1]
+    body_x = xmf["diff"].right + XMF_TAP
+    body = tap(cell, body_x, XMF_Y, body_x + TAP_WIDTH, XMF_Y + 4, "p")
     gate = xmf["pads"][0]
-    via_at(cell, LI, MET1, gate.center().x, gate.center().y, 0.34)
-    rect(cell, MET1, gate.center().x - 0.16, gate.center().y, gate.center().x + 0.16, SECOND_Y)
-    via_at(cell, MET1, MET2, gate.center().x, SECOND_Y, 0.32)
+    hole = db.DBox(xmf["diff"].left - WELL_MARGIN, xmf["diff"].bottom - WELL_MARGIN,
+                   body.right + WELL_MARGIN, gate.top + WELL_MARGIN)
+    ring = isolated_pwell(cell, hole)
+    drain = xmf["sd"][0]
+    rect(cell, LI, ring.right - 0.1, drain.center().y - 0.2, drain.center().x, drain.center().y + 0.2)
+    strap(cell, drain, VDD_Y)
+    hline(cell, MET2, XMT_X, drain.center().x, VDD_Y, 0.6)
+    ports["VDD"] = (MET2, pin(cell, VDD_X, VDD_Y, 0))
+
+    contact = via(cell, LI, MET1, drain.right + 0.19, gate.bottom, gate.right, gate.top)
+    x = contact.center().x
+    rect(cell, MET1, x - 0.25, gate.center().y, x + 0.25, SECOND_Y)
+    via(cell, MET1, MET2, x - 0.25, SECOND_Y - STRAP_VIA / 2, x + 0.25, SECOND_Y + STRAP_VIA / 2)
+
+    # OUT plate and its met3 riser
+    plate = rect(cell, MET1, source.left, source.bottom, body.right, source.top)
+    via(cell, MET1, MET3, plate.left + 0.06, plate.bottom + 0.5, plate.right - 0.05, plate.top - 0.5)
+    vline(cell, MET3, OUT_X, plate.center().y, TOP - PIN_LENGTH, OUT_WIDTH)
+    via(cell, MET2, MET3, OUT_X - 0.4, TOP - PIN_LENGTH - 0.5, OUT_X + 0.4, TOP - PIN_LENGTH + 0.5)
+    ports["OUT"] = (MET2, pin(cell, OUT_X, TOP - PIN_LENGTH, TOP))
+
+    xms = mos(cell, XMS_X, XMS_Y, 2, 4, 1, kind="nfet", gates="bottom")
+    sink = xms["sd"][0]
+    rect(cell, MET1, plate.right, sink.bottom + 0.5, sink.right, sink.top - 0.5)
+    tap(cell, XMS_X, XMS_Y + 2.5, XMS_X + 4.8, XMS_Y + 3.0, "p", metal=LI)
+    vbn = xms["pads"][0]
+    via(cell, LI, MET2, VBN_X - 0.4, vbn.bottom, VBN_X + 0.4, vbn.top)
+    ports["VBN"] = (MET2, pin(cell, VBN_X, vbn.center().y, 0))
 
     # second stage
-    xmn2 = mos(cell, XMN2_X, XMN2_Y, 2, 16, 1, kind="nfet", gates="bottom")
-    tap(cell, XMN2_X, XMN2_Y + 2.5, XMN2_X + 16.8, XMN2_Y + 3.0, "p", metal=LI)
-    strap(cell, xmn2["sd"][0], SECOND_Y)
+    xmn2 = mos(cell, XMN2_X, XMN2_Y, 2, 16, 1, kind="nfet", gates="top")
+    tap(cell, XMN2_X, XMN2_Y - 1.0, XMN2_X + 16.8, XMN2_Y - 0.5, "p", metal=LI)
+    strap(cell, xmn2["sd"][1], SECOND_Y)
     strap(cell, xmp3["sd"][1], SECOND_Y)
-    hline(cell, MET2, xmn2["sd"][0].center().x, xmp3["sd"][1].center().x, SECOND_Y)
+    hline(cell, MET2, TAB_X, xmn2["sd"][1].center().x, SECOND_Y)
     gate = xmn2["pads"][0]
-    via_at(cell, LI, MET2, XMN2_GATE_X, gate.center().y)
+    via(cell, LI, MET2, XMN2_GATE_X - 0.4, gate.bottom, XMN2_GATE_X + 0.4, gate.top)
     vline(cell, MET2, XMN2_GATE_X, gate.center().y, LOW_FIRST2_Y)
-    hline(cell, MET2, XMN2_GATE_X, MIRROR_X, LOW_FIRST2_Y)
 
     # mirror: two rows sharing their gates, crossed
     lower = mos(cell, MIRROR_X, MIRROR_Y, 2, 16, 2, kind="nfet", gates="top")
@@ -255,46 +279,39 @@ def draw(layout):
     strap(cell, upper["sd"][0], HIGH_FIRST2_Y)
     strap(cell, upper["sd"][2], HIGH_FIRST1_Y)
 
-    # VSS: the mirror's middle column runs down to the pin
-    middle = lower["sd"][1].center().x
-    rect(cell, MET1, middle - 0.16, 0.5, middle + 0.16, upper["sd"][1].top)
-    strap(cell, upper["sd"][1], VSS_Y)
-    for y in (MIRROR_Y - 0.75, MIRROR_Y + 5.95):
-        via_at(cell, LI, MET1, middle, y, 0.32)
-    for column, y in ((xmn2["sd"][1], XMN2_Y + 2.75), (xms["sd"][0], XMS_Y + 2.75)):
-        strap(cell, column, VSS_Y)
-        via_at(cell, LI, MET1, column.center().x, y, 0.32)
-    hline(cell, MET2, xms["sd"][0].center().x, middle, VSS_Y)
+    # VSS trunk up the mirror's middle column
+    rect(cell, MET1, VSS_X - 0.16, PTAP[1], VSS_X + 0.16, MIRROR_Y + 6.2)
+    for x, y in ((VSS_X, XMN2_Y - 0.75), (VSS_X, MIRROR_Y - 0.75), (VSS_X, MIRROR_Y + 5.95),
+                 (xms["sd"][1].center().x, XMS_Y + 2.75)):
+        via(cell, LI, MET1, x - 0.45, y - 0.25, x + 0.45, y + 0.25)
+    strap(cell, xms["sd"][1], VSS_LOW_Y)
+    via(cell, MET1, MET2, VSS_X - 0.16, VSS_LOW_Y - 0.4, VSS_X + 0.16, VSS_LOW_Y + 0.4)
+    hline(cell, MET2, VSS_X, xms["sd"][1].center().x, VSS_LOW_Y)
     substrate = tap(cell, *PTAP, "p")
-    rect(cell, MET1, substrate.right, substrate.bottom, middle, substrate.top)
-    via_at(cell, MET1, MET2, VSS_X, substrate.bottom, 0.32)
-    ports["VSS"] = (MET2, pin(cell, VSS_X, substrate.bottom, 0))
+    via(cell, MET1, MET2, substrate.right - 0.86, substrate.bottom, substrate.right, substrate.top)
+    ports["VSS"] = (MET2, pin(cell, VSS_X, substrate.center().y, 0))
 
-    # nulling resistor, s0 top to first2 and s9 top to zero
+    # nulling resistor, s0 to zero and s9 to first2
     heads = res_high_po(cell, XRZ_X, XRZ_Y, XRZ_LENGTH, XRZ_SEGMENTS, XRZ_PITCH)
     for index in range(XRZ_SEGMENTS - 1):
         end = 0 if index % 2 == 0 else 1
         left, right = heads[index][end], heads[index + 1][end]
         rect(cell, LI, left.left, left.bottom, right.right, left.top)
-    first2 = heads[0][1].center().x
-    via_at(cell, LI, MET2, first2, ZERO_Y)
-    vline(cell, MET2, first2, ZERO_Y, LOW_FIRST2_Y)
-    zero = heads[-1][1].center().x
-    via_at(cell, LI, MET2, zero, ZERO_Y)
+    for head, y in ((heads[0][1], ZERO_Y), (heads[-1][1], LOW_FIRST2_Y)):
+        via(cell, LI, MET2, head.left, head.top - 1.0, head.right, head.top)
+        vline(cell, MET2, head.center().x, head.top - 0.5, y)
 
     # Miller capacitor
     # The top plate comes down through a met3 island 1.46 um beyond the
     # bottom plate, because Magic wants unrelated met3 1.34 um from capm and
     # the KLayout deck 1.2 um from a bottom plate. via2 can't sit under capm,
-    # so the bottom plate reaches second through a tab below its edge.
+    # so the bottom plate reaches second through a tab beyond its edge.
     top, bottom = mim(cell, XCM_X, XCM_Y, XCM_SIDE, XCM_SIDE)
-    hline(cell, MET2, zero, ISLAND_X + 0.4, ZERO_Y)
     via(cell, MET2, MET4, ISLAND_X, ZERO_Y - 0.4, ISLAND_X + 0.8, ZERO_Y + 0.4)
     rect(cell, MET4, top.right - 0.5, ZERO_Y - 0.5, ISLAND_X + 0.8, ZERO_Y + 0.5)
-    drain = xmp3["sd"][1]
-    rect(cell, MET1, drain.left, 1.2, drain.right, drain.bottom)
-    via_at(cell, MET1, MET3, drain.center().x, 1.5, 0.5)
-    rect(cell, MET3, drain.center().x - 0.45, 1.2, drain.center().x + 0.45, bottom.bottom + 0.1)
+    hline(cell, MET2, ISLAND_X + 0.4, heads[0][1].center().x, ZERO_Y)
+    rect(cell, MET3, bottom.right - 0.1, SECOND_Y - 0.4, TAB_X + 0.8, SECOND_Y + 0.4)
+    via(cell, MET2, MET3, TAB_X, SECOND_Y - 0.4, TAB_X + 0.8, SECOND_Y + 0.4)
 
     # origin at the lower left
     frame = cell.dbbox()

@@ -275,3 +275,37 @@ signoff/selkie.toml thd --schematic --at vin_pp=0.004`) the row reads
 9.70 kHz at slow_cold and 12.31 kHz at fast_hot (ac, schematic), and the
 channel's phase margin stays at 91.6 and 91.0 deg (loop_channel,
 schematic), so the Miller capacitor was kept at 54 um by 54 um.
+
+7.2 Miller capacitor over the OTA's devices
+-------------------------------------------
+
+The first drawing put the 54 um by 54 um Miller capacitor over a block of
+small devices. layout/capm_check.py on that GDS found 19 shapes straddling
+the capm (12 poly, 5 li, 2 met1) and 68 wholly under it, which signoff's
+DRC passed (capm.10 is in neither deck). The OTA was redrawn with the
+capacitor left of a column of the small devices and the input pair on the
+right, 140.65 um by 57.0 um, and the query now finds no shape under any
+capm of the channel.
+
+7.3 Floating mirror tap
+-----------------------
+
+While the OTA was redrawn, the old VSS track above the mirror was removed
+and the mirror's upper p-tap was left on no net. DRC and LVS both passed,
+because a tap on no net is neither a spacing error nor a device. A
+connectivity probe of the draft GDS found it, and the VSS trunk now reaches
+that tap.
+
+7.4 Shielded stack, first drawing
+---------------------------------
+
+The first drawing of the stack inside its rings and under its plate failed
+DRC and LVS (scratch run of the channel configuration). A via1 of the short
+met1 bridge that takes VTUNE under OUT touched the n-well ring, which
+shorted VDD to VTUNE, because the stack's offset had been measured from
+the OTA's OUT pin centre and not its edge. The rings' licons, on a 0.17 um
+space, fell under it once snapped to the 5 nm grid, so the rings now use a
+0.2 um space. The VSS bus under the plate was too short for its via3 array
+(via3.4), and the plate's edge sat 0.81 um from a dummy column's met3
+(Magic met3.3c). The offset, the bus length and the stack's position were
+corrected, and the channel is clean in both decks and matches in LVS.

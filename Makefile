@@ -11,7 +11,7 @@ COSIM_DIR = build/cosim
 COSIM_LIB = $(COSIM_DIR)/selkie_seq_cosim.so
 LAYOUT_GDS = build/layout/channel.gds
 
-.PHONY: all cosim layout layout-png test lint signoff system sim crossings step record clean
+.PHONY: all cosim layout layout-png test lint signoff system sim crossings step record model-fits clean
 
 all: cosim layout
 
@@ -34,9 +34,14 @@ $(COSIM_LIB): rtl/selkie_seq.sv rtl/selkie_seq_cosim.sv
 # Drawn channel
 # ----------------------------------------------------------------------------
 # Every drawn GDS also passes the capm.10 query, which signoff's DRC decks
-# do not code.
+# do not code. The channel's stack must lie wholly under metal, and SUM and
+# OUT need two cuts on every connection.
 layout: $(LAYOUT_GDS)
 	$(KLAYOUT_PYTHON) layout/capm_check.py $(LAYOUT_GDS)
+	$(KLAYOUT_PYTHON) layout/cover_report.py --min 100 build/layout/channel.gds
+	$(KLAYOUT_PYTHON) layout/cut_report.py build/layout/channel.gds > build/layout/channel_cuts.txt \
+	    || { cat build/layout/channel_cuts.txt; exit 1; }
+	grep -E '^(cuts_min|connections)_' build/layout/channel_cuts.txt
 
 $(LAYOUT_GDS): $(wildcard layout/*.py)
 	mkdir -p $(dir $@)
@@ -102,6 +107,20 @@ record: layout
 	/usr/bin/time -f "record: %e s wall, %U s user" $(RECORD_DIR)/obj/record_tb \
 	    +selkie_params=$(CURDIR)/build/signoff/model.tt/spec/model/tt/selkie_fit.txt \
 	    +code=$(RECORD_CODE) +out=$(CURDIR)/$(RECORD_DIR)/record
+
+# Fit files of the real-number model at the three locked corners, written
+# again after any change to the blocks that they are fitted from. Each keeps
+# the bench's own header under one naming its generator.
+FIT_CORNERS = tt slow_cold fast_hot
+
+model-fits: layout
+	for corner in $(FIT_CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/signoff/model.$$corner || exit 1; \
+	    { echo "# model/selkie_fit_$$corner.txt is generated, and make model-fits writes it again"; \
+	      echo "# run: $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/signoff/model.$$corner"; \
+	      cat build/signoff/model.$$corner/spec/model/$$corner/selkie_fit.txt; \
+	    } > model/selkie_fit_$$corner.txt || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -10,14 +10,29 @@ from pathlib import Path
 import numpy as np
 
 from . import model_fit as fit
+from . import mux_fit
 from .codes import OUT_MAX_V, OUT_MIN_V, load_sweep, print_left_out, usable
 from .cutoff import band, nearest_code
-from .waveform import MeasurementError, figure, read_columns, read_table, run_folder
+from .multiplex import fit_tones, gains_and_crosstalk
+from .waveform import MeasurementError, check_time_axis, figure, read_columns, read_table, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 STACK_VDS = 0.005
 ELECTRODE_R = 10e3
 NOMINAL_CF = 206e-15     # one 10 x 10 um unit, only to pick the band's code
+SPAN_HZ = (12.0, 200.0)
+SAMPLE_DELAY_S = 4.51e-6
+
+# Tones of the crosstalk run, as in the system bench and at its code. The
+# stack's rectification lifts each channel's DC with the high-pass's time
+# constant, and what the baseline fit leaves of that drift reads as
+# crosstalk, more at a higher cutoff (0.04 % at code 8 and 0.5 % at code 13
+# on the tt fit), so the code must be the transistors' own.
+TONE_CODE = 8
+TONE_AMPLITUDE_V = 1e-3
+TONE_A_HZ = 1e3
+TONE_B_HZ = 1.5e3
+TONE_WINDOW_S = (0.5e-3, 2.5e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -54,18 +69,26 @@ def run_deck(folder, deck, params):
         raise MeasurementError(f"{deck}: {errors[0].strip()}")
 
 
-def build_model(folder):
-    """Verilator build of the channel model with its cutoff testbench."""
+def build_model(folder, top, sources):
+    """Verilator build of the model with one testbench."""
     folder.mkdir(parents=True, exist_ok=True)
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "--top-module", "flc_tb", "-Mdir", str(folder / "obj"), "-o", "flc_tb",
-               str(ROOT / "model/selkie_model.sv"), str(ROOT / "benches/model/flc_tb.sv")]
+               "--top-module", top, "-Mdir", str(folder / "obj"), "-o", top,
+               str(ROOT / "model/selkie_model.sv")] + [str(ROOT / source) for source in sources]
     with open(folder / "build.log", "w") as log:
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
-    binary = folder / "obj" / "flc_tb"
+    binary = folder / "obj" / top
     if result.returncode != 0 or not binary.is_file():
         raise MeasurementError(f"model build failed, see {folder / 'build.log'}")
     return binary
+
+
+def run_model(binary, arguments, log_path):
+    result = subprocess.run([str(binary)] + arguments, capture_output=True, text=True)
+    log_path.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError(f"model run failed, see {log_path}")
+    return result.stdout
 
 
 def model_cutoff(binary, parameters, code, guess_hz, log_path):
@@ -76,6 +99,12 @@ def model_cutoff(binary, parameters, code, guess_hz, log_path):
     if result.returncode != 0 or len(found) != 1:
         raise MeasurementError(f"model run at code {code} failed, see {log_path}")
     return float(found[0])
+
+
+def channel_source(text):
+    """How the netlist gives the channel, from the comment ahead of it."""
+    match = re.search(r"^\*\s*channel,\s*(.+)$", text, re.MULTILINE)
+    return match.group(1).strip() if match else "schematic"
 
 
 # ----------------------------------------------------------------------------
@@ -140,7 +169,12 @@ def main():
     band_code = nearest_code(estimate, 10.0)
     run_deck(folder / "band", "benches/model/band.sp", {**corner, "code": band_code})
     freq, (v_out, v_in, v_el) = read_complex(folder / "band" / "band.data", ["v(out)", "v(in)", "v(el)"])
-    cin = fit.input_capacitance(freq, v_in, v_el, ELECTRODE_R)
+
+    # The input's own couplings carry part of the electrode current, the
+    # one to OUT times the gain, so they are taken out of Cin by value.
+    netlist = Path(environment("SIGNOFF_NETLIST")).read_text(errors="replace")
+    couplings = fit.input_couplings(netlist)
+    cin = fit.input_capacitance(freq, v_in, v_el, ELECTRODE_R, couplings=couplings, v_out=v_out)
     gain = fit.midband_gain(v_out, v_in)
     cf = cin / gain
     gain_db, _, fhc_hz = band(freq, v_out.real, v_out.imag)
@@ -148,29 +182,73 @@ def main():
     white, flicker = fit.fit_noise(noise[:, 0], noise[:, 1])
     rails = read_table(folder / "band" / "rails.data", names=["rail_high", "rail_low"], min_rows=1)
 
+    # multiplexer and buffer
+    run_deck(folder / "mux", "benches/model/mux.sp", corner)
+    meta = mux_fit.read_meta(folder / "mux" / "mux.meta")
+    mux_time, mux_out, mux_node = mux_fit.read_transient(folder / "mux" / "mux.data", meta["tstop"])
+    mux = mux_fit.fit_transient(mux_time, mux_out, mux_node, meta)
+
     scalars = {"ut": ut, "cin": cin, "cf": cf, "i_leak": leakage, "v_s0": v_sum,
                "rail_high": rails["rail_high"][0], "rail_low": rails["rail_low"][0],
-               "f_pole": fit.pole_for_cutoff(fhc_hz), "noise_white": white, "noise_flicker": flicker}
+               "f_pole": fit.pole_for_cutoff(fhc_hz), "noise_white": white, "noise_flicker": flicker,
+               **mux}
+    header = [f"selkie_fit.txt  real-number model fit at corner {environment('SIGNOFF_CORNER')}",
+              f"written by measure/model_bench.py, the command of bench model;"
+              f" process {environment('SIGNOFF_PROCESS')}, vdd {corner['vdd']} V, {temp:g} C;"
+              f" channel {channel_source(netlist)}"]
     parameters = folder / "selkie_fit.txt"
-    parameters.write_text("\n".join(fit.parameter_lines(scalars, vtune, gate_table, forward_table)) + "\n")
+    parameters.write_text("\n".join(fit.parameter_lines(scalars, vtune, gate_table, forward_table,
+                                                         header)) + "\n")
 
-    # transistors at the three codes, and the model there
+    # model's multiplexer on the same slots
+    mux_binary = build_model(folder / "mux_model", "mux_tb", ["benches/model/mux_tb.sv"])
+    mux_model_path = folder / "mux_model.data"
+    run_model(mux_binary, [f"+selkie_params={parameters}", f"+tclk={meta['tclk'] * 1e9:.9g}",
+                           f"+tfirst={meta['tfirst'] * 1e9:.9g}", f"+tstop={meta['tstop'] * 1e9:.9g}",
+                           *(f"+level{k}={level:.9g}" for k, level in enumerate(mux_fit.levels(meta))),
+                           f"+out={mux_model_path}"], folder / "mux_model.log")
+    mux_model = read_table(mux_model_path, names=["time", "out", "muxout"], min_rows=1000)
+    check_time_axis(mux_model["time"], meta["tstop"] - 5e-9, str(mux_model_path))
+    mux_error = mux_fit.comparison_mv(mux_time, mux_out, mux_model["time"], mux_model["out"],
+                                      mux_fit.check_times(meta))
+
+    # model's crosstalk, sampled as the system bench samples
+    crosstalk_binary = build_model(folder / "crosstalk", "crosstalk_tb",
+                                   ["rtl/selkie_seq.sv", "benches/model/crosstalk_tb.sv"])
+    crosstalk_path = folder / "crosstalk.data"
+    run_model(crosstalk_binary, [f"+selkie_params={parameters}", f"+code={TONE_CODE}",
+                                 f"+out={crosstalk_path}"], folder / "crosstalk.log")
+    wave = read_table(crosstalk_path, names=["time", "v(out)", "v(sync)"], min_rows=1000)
+    check_time_axis(wave["time"], TONE_WINDOW_S[1] - 100e-9, str(crosstalk_path))
+    coefficients = fit_tones(wave["time"], wave["v(out)"], wave["v(sync)"], 0.5, TONE_A_HZ, TONE_B_HZ,
+                             *TONE_WINDOW_S)
+    _, crosstalk = gains_and_crosstalk(coefficients, TONE_AMPLITUDE_V)
+
+    # transistors at every usable code in the span, and the model there
     print_left_out(sweep)
     transistor = usable(sweep)
     codes = fit.compared_codes(transistor)
-    binary = build_model(folder / "model")
+    span = sorted(code for code, value in transistor.items() if SPAN_HZ[0] <= value <= SPAN_HZ[1])
+    binary = build_model(folder / "model", "flc_tb", ["benches/model/flc_tb.sv"])
     model = {}
-    for code in codes:
+    for code in sorted(set(codes) | set(span)):
         predicted = fit.model_flc(forward(code), leakage, ut, cf)
         model[code] = (model_cutoff(binary, parameters, code, predicted, folder / f"model_{code}.log")
                        if predicted > 0 else 0.0)
-        print(f"code {code}: transistors {transistor[code]:.4g} Hz, model {model[code]:.4g} Hz,"
-              f" equation {predicted:.4g} Hz")
+        error = 100 * (model[code] / transistor[code] - 1)
+        print(f"code {code}: transistors {transistor[code]:.4g} Hz, model {model[code]:.4g} Hz"
+              f" ({error:+.2f} %), equation {predicted:.4g} Hz")
 
+    coupling_text = ", ".join(f"{net} {value * 1e15:.2f} fF" for net, value in sorted(couplings.items()))
     print(f"fit: SUM {v_sum:.6f} V, leakage {leakage * 1e15:.3f} fA at code {leak_code}"
-          f" (stack block alone {block_leakage * 1e15:.3f} fA), Cin {cin * 1e12:.4f} pF,"
+          f" (stack block alone {block_leakage * 1e15:.3f} fA), Cin {cin * 1e12:.4f} pF"
+          f" (input couplings taken out: {coupling_text or 'none'}),"
           f" Cf {cf * 1e15:.2f} fF, gain {gain_db:.3f} dB, fhc {fhc_hz:.0f} Hz,"
           f" rails {rails['rail_low'][0]:.3f} to {rails['rail_high'][0]:.3f} V")
+    print(f"mux fit: delay {mux['mux_delay'] * 1e9:.1f} ns; rising {mux['mux_tau_rise'] * 1e9:.1f} ns,"
+          f" {mux['mux_slew_rise'] * 1e-6:.3f} V/us; falling {mux['mux_tau_fall'] * 1e9:.1f} ns,"
+          f" {mux['mux_slew_fall'] * 1e-6:.3f} V/us; held level shifted by {mux['mux_hold'] * 1e3:.2f} mV"
+          f" + {mux['mux_hold_gain']:.4f} x level")
     for target, code in zip(fit.TARGETS_HZ, codes):
         label = f"{target:.0f}hz"
         figure(f"code_{label}", code)
@@ -181,7 +259,17 @@ def main():
     figure("cf_ff", cf * 1e15)
     figure("noise_fit_uvrms", fit.noise_rms(white, flicker) * 1e6)
     figure("flc_error_pct", fit.worst_error_pct({code: transistor[code] for code in codes}, model))
-
+    if not span:
+        raise MeasurementError(f"no usable code lies between {SPAN_HZ[0]:g} and {SPAN_HZ[1]:g} Hz")
+    figure("flc_span_codes", len(span))
+    figure("flc_worst_error_pct", fit.worst_error_pct({code: transistor[code] for code in span}, model))
+    figure("mux_tau_rise_ns", mux["mux_tau_rise"] * 1e9)
+    figure("mux_tau_fall_ns", mux["mux_tau_fall"] * 1e9)
+    figure("mux_slew_rise_v_per_us", mux["mux_slew_rise"] * 1e-6)
+    figure("mux_slew_fall_v_per_us", mux["mux_slew_fall"] * 1e-6)
+    figure("mux_error_mv", mux_error)
+    figure("mux_sample_residual_uv", mux_fit.residual_at(mux_time, mux_out, meta, SAMPLE_DELAY_S) * 1e6)
+    figure("crosstalk_pct", 100 * crosstalk.max())
 
 if __name__ == "__main__":
     try:

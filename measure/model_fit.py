@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # model_fit.py   channel model parameters from block runs
 # ----------------------------------------------------------------------------
+import re
+
 import numpy as np
 
 from .cutoff import nearest_code
@@ -125,16 +127,122 @@ def model_flc(forward, leakage, ut, cf):
 # ----------------------------------------------------------------------------
 # Band and noise
 # ----------------------------------------------------------------------------
-def input_capacitance(freq, v_in, v_el, resistance, at_hz=100.0):
-    """Capacitance seen into the channel's input, from the current through
-    the electrode's series resistor, at a frequency where SUM is held."""
+def input_capacitance(freq, v_in, v_el, resistance, at_hz=100.0, couplings=None, v_out=None):
+    """Capacitance from the channel's input to its summing node, from the
+    current through the electrode's series resistor, at a frequency where
+    SUM is held.
+
+    The input also drives its own couplings to other nets, which the current
+    carries as well: C (1 - V_net/V_in) each, where only OUT moves and moves
+    by the gain. couplings maps a net to its capacitance from the input.
+    """
     freq = np.asarray(freq, dtype=float)
     current = (1.0 - np.asarray(v_el)) / resistance
     admittance = current / np.asarray(v_in)
     susceptance = np.interp(np.log10(at_hz), np.log10(freq), admittance.imag)
     if susceptance <= 0:
         raise MeasurementError("input admittance is not capacitive")
-    return float(susceptance / (2 * np.pi * at_hz))
+    capacitance = susceptance / (2 * np.pi * at_hz)
+    for net, value in (couplings or {}).items():
+        if net.upper() == "OUT":
+            if v_out is None:
+                raise MeasurementError("a coupling to OUT needs the output's response")
+            ratio = np.asarray(v_out) / np.asarray(v_in)
+            moved = np.interp(np.log10(at_hz), np.log10(freq), ratio.real)
+            capacitance -= value * (1.0 - moved)
+        else:
+            capacitance -= value
+    if capacitance <= 0:
+        raise MeasurementError("the input's couplings exceed its capacitance")
+    return float(capacitance)
+
+
+# ----------------------------------------------------------------------------
+# Input couplings of the netlist
+# ----------------------------------------------------------------------------
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (10f, 2.5meg, 1e-15)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text.strip())
+    if not match:
+        raise MeasurementError(f"{text!r} is not a SPICE number")
+    number, suffix = float(match.group(1)), match.group(2).lower()
+    for name in ("meg", "t", "g", "k", "m", "u", "n", "p", "f", "a"):
+        if suffix.startswith(name):
+            return number * SUFFIXES[name]
+    if suffix:
+        raise MeasurementError(f"{text!r} has an unknown scale")
+    return number
+
+
+def subcircuit_lines(text, cell):
+    """Lines of one subcircuit, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    body, inside = [], False
+    for line in joined:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell.lower():
+            if inside or body:
+                raise MeasurementError(f"subcircuit {cell} is defined twice")
+            inside = True
+            body.append(line)
+        elif inside:
+            body.append(line)
+            if keyword == ".ends":
+                inside = False
+    if not body or inside:
+        raise MeasurementError(f"no complete subcircuit {cell} in the netlist")
+    return body
+
+
+def input_couplings(text, cell="channel", port="IN", mim="sky130_fd_pr__cap_mim_m3_1"):
+    """Capacitors from the port to every net but the summing node, by net.
+
+    The summing node is the net that shares the most MIM units with the
+    port. A schematic keeps its input array in a subcircuit of its own and
+    has no such capacitors, so it gives none.
+    """
+    lines = subcircuit_lines(text, cell)
+    ports = lines[0].split()[2:]
+    if port not in ports:
+        raise MeasurementError(f"subcircuit {cell} has no port {port}")
+    units = {}
+    capacitors = []
+    for line in lines[1:]:
+        fields = line.split()
+        name = fields[0].lower()
+        if name.startswith("x") and mim in fields:
+            nodes = fields[1:fields.index(mim)]
+            if len(nodes) == 2 and port in nodes and nodes[0] != nodes[1]:
+                other = nodes[1] if nodes[0] == port else nodes[0]
+                units[other] = units.get(other, 0) + 1
+        elif name.startswith("c"):
+            if len(fields) < 4:
+                raise MeasurementError(f"capacitor line {line.strip()!r} is short")
+            capacitors.append((fields[1], fields[2], spice_number(fields[3])))
+    touching = [(a, b, value) for a, b, value in capacitors if port in (a, b) and a != b]
+    if not touching:
+        return {}
+    if not units:
+        raise MeasurementError(f"{cell} has capacitors on {port} but no MIM unit to find its summing node by")
+    summing = max(units, key=units.get)
+    couplings = {}
+    for a, b, value in touching:
+        other = b if a == port else a
+        if other != summing:
+            couplings[other] = couplings.get(other, 0.0) + value
+    return couplings
 
 
 def midband_gain(v_out, v_in):
@@ -191,16 +299,24 @@ def worst_error_pct(transistor, model):
 # ----------------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------------
-def parameter_lines(scalars, vtune, gate_table, current_table):
-    """Lines of the file that selkie_channel reads."""
-    names = ("ut", "cin", "cf", "i_leak", "v_s0", "rail_high", "rail_low", "f_pole",
-             "noise_white", "noise_flicker")
-    missing = [name for name in names if name not in scalars]
+SCALARS = ("ut", "cin", "cf", "i_leak", "v_s0", "rail_high", "rail_low", "f_pole",
+           "noise_white", "noise_flicker", "mux_tau_rise", "mux_tau_fall", "mux_slew_rise",
+           "mux_slew_fall",
+           "mux_delay", "mux_hold", "mux_hold_gain")
+
+
+def parameter_lines(scalars, vtune, gate_table, current_table, header=()):
+    """Lines of the file that the model reads, after comment lines."""
+    missing = [name for name in SCALARS if name not in scalars]
     if missing:
         raise MeasurementError(f"model parameters missing: {', '.join(missing)}")
+    unknown = [name for name in scalars if name not in SCALARS]
+    if unknown:
+        raise MeasurementError(f"model parameters unknown: {', '.join(unknown)}")
     if sorted(vtune) != list(range(32)):
         raise MeasurementError("VTUNE must be known at all 32 codes")
-    lines = [f"{name} {scalars[name]:.12g}" for name in names]
+    lines = [f"# {line}" for line in header]
+    lines += [f"{name} {scalars[name]:.12g}" for name in SCALARS]
     lines += [f"vtune_{code:02d} {vtune[code]:.12g}" for code in range(32)]
     for index, (gate, current) in enumerate(zip(gate_table, current_table)):
         lines.append(f"stack_vg_{index} {gate:.12g}")

@@ -30,7 +30,9 @@ def vtune(code):
 def parameters(tmp_path_factory):
     scalars = {"ut": UT, "cin": 100 * CF, "cf": CF, "i_leak": LEAKAGE, "v_s0": 0.6,
                "rail_high": 1.15, "rail_low": 0.05, "f_pole": 9500.0,
-               "noise_white": 0.0, "noise_flicker": 0.0}
+               "noise_white": 0.0, "noise_flicker": 0.0, "mux_tau_rise": 110e-9, "mux_tau_fall": 180e-9,
+               "mux_slew_rise": 0.6e6, "mux_slew_fall": 0.75e6, "mux_delay": 20e-9, "mux_hold": -0.03,
+               "mux_hold_gain": 0.036}
     gate = np.arange(0.3, 1.3, 0.005)
     lines = fit.parameter_lines(scalars, {code: vtune(code) for code in range(32)},
                                 gate, [forward(value) for value in gate])
@@ -54,8 +56,27 @@ def test_cutoff_follows_the_stack_equation(parameters, tmp_path):
     run = subprocess.run([str(binary), f"+selkie_params={parameters}", f"+code={code}",
                           f"+flc_guess={2 * expected}"], capture_output=True, text=True, check=True)
     found = float(run.stdout.split("flc_hz ")[1].split()[0])
-    # against the gain at 1 kHz, where the upper pole takes 0.55 %
-    assert found == pytest.approx(expected, rel=0.03)
+    # The loop's two poles sum to 2 pi f_pole, which lifts the stack's pole,
+    # and the cutoff is taken against the gain at 1 kHz.
+    low = loop_low_pole(expected, 9500.0)
+    assert found == pytest.approx(band_cutoff(low, 9500.0 - low), rel=1e-3)
+    assert found / band_cutoff(expected, 9500.0) - 1 > 2e-3
+
+
+def loop_low_pole(stack_hz, sum_hz):
+    """Lower root of s^2 + 2 pi sum s + (2 pi)^2 sum stack, in Hz."""
+    return sum_hz * (1 - math.sqrt(1 - 4 * stack_hz / sum_hz)) / 2
+
+
+def band_cutoff(low_hz, high_hz, mid_hz=1e3):
+    """Lower -3 dB point, against the gain at mid_hz, of a first-order
+    high-pass at low_hz times a first-order low-pass at high_hz."""
+    from scipy.optimize import brentq
+
+    def gain(f):
+        return (f / low_hz) / math.hypot(1, f / low_hz) / math.hypot(1, f / high_hz)
+
+    return brentq(lambda f: gain(f) - gain(mid_hz) / math.sqrt(2), low_hz / 10, mid_hz)
 
 
 def run_step(parameters, folder, code):

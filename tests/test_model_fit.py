@@ -195,3 +195,71 @@ def test_worst_error_either_order_and_a_missing_model_cutoff():
 def test_parameter_lines_need_every_scalar():
     with pytest.raises(MeasurementError):
         fit.parameter_lines({"ut": 0.0259}, {code: 0.8 for code in range(32)}, [0.7, 0.8], [1e-14, 1e-13])
+
+
+# ----------------------------------------------------------------------------
+# Input couplings
+# ----------------------------------------------------------------------------
+def test_couplings_take_the_current_of_the_input_parasitics_out():
+    freq = np.logspace(0, 5, 101)
+    omega = 2 * np.pi * freq
+    cin, cf, to_ground, to_out, resistance = 20e-12, 0.2e-12, 0.2e-12, 7e-15, 10e3
+    gain = cin / cf
+    # SUM held, OUT at -gain times the input
+    load = cin + to_ground + to_out * (1 + gain)
+    v_in = 1 / (1 + 1j * omega * load * resistance)
+    v_el = v_in
+    v_out = -gain * v_in
+    plain = fit.input_capacitance(freq, v_in, v_el, resistance)
+    assert plain == pytest.approx(load, rel=1e-6)
+    corrected = fit.input_capacitance(freq, v_in, v_el, resistance,
+                                      couplings={"OUT": to_out, "VSS": to_ground}, v_out=v_out)
+    assert corrected == pytest.approx(cin, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        fit.input_capacitance(freq, v_in, v_el, resistance, couplings={"OUT": to_out})
+
+
+EXTRACTED = """* channel, extracted by Magic
+.subckt channel VDD VSS IN OUT VREF VTUNE VBP VBN
+X1 net_sum IN sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X2 net_sum IN sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X3 net_sum OUT sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X4 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X5 net_a VTUNE OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+Cw0 IN OUT 6.87774e-15
+Cw1 IN VSS 2.0786e-13
+Cw2 IN net_sum 1.00763e-12
+Cw3 VSS IN 1f
+Cw4 OUT VSS 25f
+.ends
+"""
+
+
+def test_couplings_of_an_extracted_channel():
+    couplings = fit.input_couplings(EXTRACTED)
+    assert couplings == {"OUT": pytest.approx(6.87774e-15), "VSS": pytest.approx(2.0886e-13)}
+
+
+def test_schematic_channel_has_no_couplings():
+    schematic = """.subckt channel VDD VSS IN OUT VREF VTUNE VBP VBN
+XCIN SUM IN channel_cin
+XCF   SUM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends channel
+"""
+    assert fit.input_couplings(schematic) == {}
+
+
+def test_couplings_refuse_a_garbled_or_missing_channel():
+    with pytest.raises(MeasurementError):
+        fit.input_couplings(EXTRACTED.replace("6.87774e-15", "6.8x7"))
+    with pytest.raises(MeasurementError):
+        fit.input_couplings(EXTRACTED.replace(".ends\n", ""))
+    with pytest.raises(MeasurementError):
+        fit.input_couplings(EXTRACTED.replace(".subckt channel", ".subckt other"))
+
+
+def test_spice_numbers_with_scales():
+    assert fit.spice_number("10f") == pytest.approx(10e-15)
+    assert fit.spice_number("2.5meg") == pytest.approx(2.5e6)
+    assert fit.spice_number("1e-15") == pytest.approx(1e-15)
+    assert fit.spice_number("3M") == pytest.approx(3e-3)

@@ -11,15 +11,17 @@ module flc_tb;
     localparam real PI        = 3.14159265358979;
     localparam int  TRIES     = 12;
 
+    logic       rst_n;
     real        vin;
     real        vout;
     logic [4:0] code;
     real        now_s;
 
     selkie_channel #(.STEP_NS(STEP_NS), .NOISE(1'b0)) channel (
-        .vin  (vin),
-        .code (code),
-        .vout (vout)
+        .rst_n (rst_n),
+        .vin   (vin),
+        .code  (code),
+        .vout  (vout)
     );
 
     // ------------------------------------------------------------------------
@@ -79,6 +81,7 @@ module flc_tb;
         if (!$value$plusargs("flc_guess=%f", guess)) $fatal(1, "flc_tb: +flc_guess= is missing");
         if (guess <= 0.0) $fatal(1, "flc_tb: the fit gives no cutoff at code %0d", code_value);
         code  = code_value[4:0];
+        rst_n = 1'b1;
         found = 1'b0;
         vin   = 0.0;
         now_s = 0.0;

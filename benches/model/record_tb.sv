@@ -28,9 +28,10 @@ module record_tb;
 
     for (genvar k = 0; k < CHANNELS; k++) begin : channels
         selkie_channel #(.STEP_NS(1000.0), .SEED(k + 1)) channel (
-            .vin  (vin[k]),
-            .code (code),
-            .vout (vout[k])
+            .rst_n (rst_n),
+            .vin   (vin[k]),
+            .code  (code),
+            .vout  (vout[k])
         );
     end
 
@@ -81,8 +82,8 @@ module record_tb;
     // Clock, reset and samples
     // ------------------------------------------------------------------------
     // OUT is sampled two thirds into each slot, 5.56 us after the slot
-    // starts, and written with the channel that SYNC and the clock count
-    // give.
+    // starts. The channel comes from the count of clocks since reset, which
+    // runs with the sequencer's own counter, so SYNC is not read.
     integer samples_file;
     int     clocks;
     int     code_value;

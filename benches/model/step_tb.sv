@@ -13,15 +13,17 @@ module step_tb;
     localparam real STOP_S   = 5.0;
     localparam real DUMP_S   = 100e-6;
 
+    logic       rst_n;
     real        vin;
     real        vout;
     logic [4:0] code;
 
     // Transistors are silent in a transient, so the model is too.
     selkie_channel #(.STEP_NS(STEP_NS), .NOISE(1'b0)) channel (
-        .vin  (vin),
-        .code (code),
-        .vout (vout)
+        .rst_n (rst_n),
+        .vin   (vin),
+        .code  (code),
+        .vout  (vout)
     );
 
     initial begin
@@ -31,8 +33,9 @@ module step_tb;
         real    now_s;
         if (!$value$plusargs("code=%d", code_value)) $fatal(1, "step_tb: +code= is missing");
         if (!$value$plusargs("out=%s", path)) path = "step.data";
-        code = code_value[4:0];
-        vin  = VIN_V;
+        code  = code_value[4:0];
+        vin   = VIN_V;
+        rst_n = 1'b1;
         file = $fopen(path, "w");
         $fdisplay(file, "time v(out)");
 

@@ -67,8 +67,10 @@ offset and the channel's phase margin are at the tune code nearest 10 Hz,
 which each bench finds itself. Limits are the specification's, except tail
 headroom, which is the project's own.
 
-The results of ``make crossings`` are listed in the table below. Its spec
-check passed 10 of 10 items in 9 min 20 s on one core.
+The results of the crossings run of this revision (``signoff run
+runs/crossings.toml --only spec -j 3``, the command of ``make crossings``
+on three cores) are listed in the table below. Its spec check passed 10 of
+10 items in 8 min 54 s, with other simulations sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -83,20 +85,20 @@ check passed 10 of 10 items in 9 min 20 s on one core.
    * - Gain at 1 kHz
      - ac
      - 39.0 to 40.5 dB
+     - 39.92 dB
+     - 39.94 dB
      - 39.89 dB
-     - 39.91 dB
-     - 39.86 dB
 
    * - Upper -3 dB cutoff
      - ac
      - 7 to 14 kHz
-     - 10.41 kHz
-     - 10.39 kHz
-     - 8.44 kHz
+     - 11.85 kHz
+     - 11.79 kHz
+     - 9.59 kHz
 
    * - Input-pair tail headroom
      - ac
-     - at least 0.1 V
+     - at least 0.19 V
      - 0.407 V
      - 0.218 V
      - 0.766 V
@@ -104,23 +106,23 @@ check passed 10 of 10 items in 9 min 20 s on one core.
    * - Code nearest 10 Hz (its f_lc)
      - ac
      - none
-     - 9 (8.49 Hz)
-     - 15 (9.68 Hz)
-     - 10 (10.84 Hz)
+     - 9 (8.52 Hz)
+     - 15 (9.72 Hz)
+     - 10 (10.89 Hz)
 
    * - Lowest f_lc over the codes
      - tune
      - at most 12 Hz
-     - 0.570 Hz
+     - 0.578 Hz
      - 0.157 Hz
-     - 0.717 Hz
+     - 0.721 Hz
 
    * - Highest f_lc over the codes
      - tune
      - at least 200 Hz
-     - 412.8 Hz
-     - 387.9 Hz
-     - 445.1 Hz
+     - 412.3 Hz
+     - 387.6 Hz
+     - 444.1 Hz
 
    * - Largest step between adjacent codes
      - tune
@@ -132,16 +134,16 @@ check passed 10 of 10 items in 9 min 20 s on one core.
    * - Output offset, untrimmed
      - offset
      - reported
-     - 13.30 mV
+     - 13.31 mV
      - 0.06 mV
-     - 8.62 mV
+     - 8.63 mV
 
    * - Phase margin, channel loop
      - loop_channel
      - at least 60 deg
+     - 91.2 deg
      - 91.4 deg
-     - 91.6 deg
-     - 91.6 deg
+     - 91.5 deg
 
    * - Phase margin, output buffer
      - loop_buffer
@@ -153,14 +155,14 @@ check passed 10 of 10 items in 9 min 20 s on one core.
    * - Chain gain, channels 0 to 3
      - system
      - 39.0 to 40.5 dB
-     - 39.88, 39.82, 39.88, 39.82 dB
+     - 39.91, 39.87, 39.91, 39.87 dB
      - not run
      - not run
 
    * - Crosstalk, worst pair
      - system
      - at most 1 %
-     - 0.085 %
+     - 0.091 %
      - not run
      - not run
 
@@ -185,9 +187,10 @@ The smallest margins are these:
 - The step between adjacent codes at fast_hot_low is 1.531 against the
   limit of 1.6. It is set by the junction leakage that the stack carries at
   70 C, as explained below.
-- The upper cutoff at fast_slow_passives is 8.44 kHz, 1.44 kHz above its
+- The upper cutoff at fast_slow_passives is 9.59 kHz, 2.59 kHz above its
   lower limit. It is the lowest of the three, with the high MIM corner on
-  the Miller capacitor at 70 C.
+  the Miller capacitor at 70 C. The highest, 11.85 kHz at fast_hot_low,
+  keeps 2.15 kHz under the upper limit.
 - The tail headroom at slow_fast_passives is 0.218 V, the same as at the
   locked slow_cold corner within 0.1 mV. It is set by the slow, cold pfet
   thresholds at 1.62 V, not by the passives.

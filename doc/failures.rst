@@ -309,3 +309,14 @@ space, fell under it once snapped to the 5 nm grid, so the rings now use a
 (via3.4), and the plate's edge sat 0.81 um from a dummy column's met3
 (Magic met3.3c). The offset, the bus length and the stack's position were
 corrected, and the channel is clean in both decks and matches in LVS.
+
+7.5 Logic bench without a fit file
+----------------------------------
+
+Once the model's multiplexer took its settling from a fit file, the
+sequencer's logic bench, which runs the multiplexer model in Icarus at no
+analog corner, stopped at time zero with "selkie_mux: cannot open
+selkie_fit.txt", and the logic rows gave no value in the first CI run of
+this revision. The bench now names the committed tt fit
+(model/selkie_fit_tt.txt). It prints 0 failures and 0 unknown outputs, and
+2715 failures with the dead_phase fault applied (run.sh on a patched copy).

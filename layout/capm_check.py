@@ -4,9 +4,11 @@
 # SkyWater's capm.10 forbids a capm that straddles nwell, diff, tap, poly, li1
 # or met1. A shape straddles when it overlaps a capm without lying wholly
 # inside it. Shapes wholly inside are legal and are only counted.
+import os
 import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gds import GdsError as CheckError, flat, read  # noqa: E402
 
 CAPM = (89, 44)
 LOWER = {
@@ -19,36 +21,13 @@ LOWER = {
 }
 
 
-class CheckError(Exception):
-    pass
-
-
-def flat_region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def top_cell(layout, path):
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: {len(tops)} top cells, one expected")
-    return tops[0]
-
-
 def check(path):
     """Counts of straddling and of wholly covered shapes, by layer."""
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: {error}") from None
-    cell = top_cell(layout, path)
-    capm = flat_region(layout, cell, CAPM)
+    layout, cell = read(path)
+    capm = flat(layout, cell, CAPM)
     result = {"capm": capm.count(), "straddling": {}, "under": {}}
     for name, layer in LOWER.items():
-        shapes = flat_region(layout, cell, layer)
+        shapes = flat(layout, cell, layer)
         touching = shapes.overlapping(capm)
         result["straddling"][name] = touching.not_inside(capm).count()
         result["under"][name] = touching.inside(capm).count()

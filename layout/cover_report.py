@@ -5,23 +5,18 @@
 # surroundings are that diffusion grown by 5 um. Any metal from met1 to met5
 # counts as cover; the plate figure counts met3 and met4 alone.
 import argparse
+import os
 import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gds import GdsError as ReportError, flat, read  # noqa: E402
 
 DIFF   = (65, 20)
 METALS = {"met1": (68, 20), "met2": (69, 20), "met3": (70, 20), "met4": (71, 20), "met5": (72, 20)}
 PLATE  = ("met3", "met4")
 MARGIN = 5.0
-
-
-class ReportError(Exception):
-    pass
-
-
-def flat(layout, top, layer):
-    index = layout.find_layer(*layer)
-    return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
 
 
 def stack_diffusion(layout, top, name):
@@ -39,15 +34,7 @@ def stack_diffusion(layout, top, name):
 
 
 def cover(path, cell_name="pseudores", margin=MARGIN):
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ReportError(f"{path}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ReportError(f"{path}: {len(tops)} top cells, one expected")
-    top = tops[0]
+    layout, top = read(path)
     diffusion = stack_diffusion(layout, top, cell_name)
     if diffusion.is_empty():
         raise ReportError(f"{path}: no diffusion in a cell named {cell_name}")

@@ -5,9 +5,13 @@
 # below and above a cut layer) joined by cuts of that layer. Nets are named by
 # the labels in the GDS. A cut layer with no shapes of a net is not listed.
 import argparse
+import os
 import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gds import GdsError as ReportError, read  # noqa: E402
 
 # conductors, bottom up: (name, drawing, label)
 CONDUCTORS = [
@@ -35,22 +39,6 @@ CUTS = [
 
 # INN is SUM at the channel's level, so its cuts are among SUM's.
 NETS = ("SUM", "OUT")
-
-
-class ReportError(Exception):
-    pass
-
-
-def read(path):
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ReportError(f"{path}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ReportError(f"{path}: {len(tops)} top cells, one expected")
-    return layout, tops[0]
 
 
 def skipped_iterator(layout, top, index, skip):

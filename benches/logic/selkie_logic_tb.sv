@@ -34,7 +34,10 @@ module selkie_logic_tb;
         .sync  (sync)
     );
 
-    selkie_mux mux (
+    // The bench runs at no analog corner, so the multiplexer takes the tt fit.
+    selkie_mux #(
+        .PARAMS ("model/selkie_fit_tt.txt")
+    ) mux (
         .ch0    (level[0]),
         .ch1    (level[1]),
         .ch2    (level[2]),

@@ -243,8 +243,10 @@ case, its severity, the fix and what covers it. No limit was eased.
      - The model settled on whatever TUNE held at its first step, so Icarus
        and Verilator disagreed on an unknown code.
      - high
-     - The model settles only on a known code, stops with an error on an
-       unknown code after reset, and can be told to settle again.
+     - The model settles at the first step after its reset input rises,
+       only on a known code, stops with $fatal on an unknown code there
+       (Icarus; Verilator has no unknown values), and settles again when
+       the reset input is pulsed.
      - A model test with TUNE unknown and then known, in Icarus and in
        Verilator.
    * - R22
@@ -291,9 +293,15 @@ case, its severity, the fix and what covers it. No limit was eased.
        slow_cold and up to 16 % low at fast_hot, where model_flc at three
        codes saw 4.2 to 7.5 %.
      - medium
-     - The cause found and the worst error over every usable code between
-       12 Hz and 200 Hz printed at each corner.
-     - The model bench's worst-error figure at every corner.
+     - Two causes were found and removed from the fit. Cin was read from
+       the input's admittance, which also carries IN's extracted
+       capacitance to VSS and to OUT (the latter times the gain), so Cin
+       and Cf read about 4 % high. The stack's pole and the OTA's bandwidth
+       form one second-order loop, and the model now takes its lower root.
+       The worst error over every usable code from 12 Hz to 200 Hz is
+       printed at each corner: 1.33, 1.51 and 3.09 % at tt, slow_cold and
+       fast_hot in the CI run.
+     - model.flc_worst_error_pct of the model bench at every corner.
    * - P1
      - A drawn outbuf leaves the loop bench no place for its probe, which
        sits inside the buffer's wrapper today.

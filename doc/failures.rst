@@ -320,3 +320,49 @@ selkie_fit.txt", and the logic rows gave no value in the first CI run of
 this revision. The bench now names the committed tt fit
 (model/selkie_fit_tt.txt). It prints 0 failures and 0 unknown outputs, and
 2715 failures with the dead_phase fault applied (run.sh on a patched copy).
+
+8 Model, second revision
+========================
+
+8.1 One time constant for both directions
+-----------------------------------------
+
+The first multiplexer fit used one time constant for rising and falling
+steps, and the comparison with its own transient read 18.7 mV at fast_hot
+against the project's 20 mV bound (model bench at fast_hot, extracted
+channel). The buffer settles faster rising than falling (69.5 ns against
+175.9 ns at fast_hot), so the model now takes a time constant and a slew
+rate for each direction, and the figure is at most 13.3 mV at the three
+corners.
+
+8.2 Model steps coarser than the delay
+--------------------------------------
+
+The multiplexer model first ran in 5 ns steps, which rounded the fitted
+delay of 17 to 37 ns and added about 2 mV to the comparison at tt. Its
+testbench now uses 1 ns steps.
+
+8.3 Held charge read across an edge
+-----------------------------------
+
+The held-charge fit first read MUXOUT 5 ns before an enable's edge. On the
+transient's 10 ns output grid that sample can lie after the edge, which gave
+the held shift the wrong sign and 18.9 mV in the comparison test. The fit
+now reads 20 ns away from both edges.
+
+8.4 Crosstalk of the tone fit
+-----------------------------
+
+The model's crosstalk first read 0.5 % at the code nearest 10 Hz at tt,
+although its multiplexer leaves nothing of one channel in another's samples.
+The stack's rectification moves each channel's DC with the high-pass time
+constant, and the tone fit's quadratic baseline leaves part of that drift
+in the tone columns. The model's figure is now taken at code 8, as the
+system bench takes the transistors' (0.041 % at tt).
+
+8.5 Second top module in Icarus
+-------------------------------
+
+Without -s, Icarus elaborated selkie_mux as a second top module beside the
+testbench, and the model's tests ran about seven times slower. Every Icarus
+build of the model names its top module.

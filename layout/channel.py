@@ -206,11 +206,12 @@ def draw(layout):
     stack_cell, stack_ports = draw_pseudores(layout)
     ports = {}
 
-    # OTA, turned so that OUT is on the left
-    frame = amp_cell.dbbox()
-    mirror = amp["OUT"][1].center().x > amp["INN"][1].center().x
-    amp = place(top, amp_cell, frame.right if mirror else 0.0, FOOT, amp, mirror)
-    amp_top = FOOT + frame.height()
+    # OTA
+    # The stack and its wires are laid out for OUT left of INN.
+    if amp["OUT"][1].center().x > amp["INN"][1].center().x:
+        raise ValueError("the OTA's OUT pin must lie left of its INN pin")
+    amp = place(top, amp_cell, 0.0, FOOT, amp)
+    amp_top = FOOT + amp_cell.dbbox().height()
 
     # clearance above the OTA for channel met3
     floor = amp_top + WIRE

@@ -9,7 +9,8 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 COSIM_DIR = build/cosim
 COSIM_LIB = $(COSIM_DIR)/selkie_seq_cosim.so
-LAYOUT_GDS = build/layout/channel.gds
+BLOCKS     = channel tune_dac bias mux4 outbuf
+LAYOUT_GDS = $(BLOCKS:%=build/layout/%.gds)
 
 .PHONY: all cosim layout layout-png test lint signoff system sim crossings step record model-fits clean
 
@@ -31,25 +32,42 @@ $(COSIM_LIB): rtl/selkie_seq.sv rtl/selkie_seq_cosim.sv
 	test -f $(COSIM_LIB)
 
 # ----------------------------------------------------------------------------
-# Drawn channel
+# Drawn blocks
 # ----------------------------------------------------------------------------
-# Every drawn GDS also passes the capm.10 query, which signoff's DRC decks
-# do not code. The channel's stack must lie wholly under metal, and SUM and
-# OUT need two cuts on every connection.
+# Every drawn GDS also passes the capm.10 query and Magic's antenna check,
+# which signoff's DRC decks do not run. The channel's stack must lie wholly
+# under metal, and every connection of a block's output and of the shared
+# bias lines needs two cuts.
+CUT_NETS_channel  = --net SUM --net OUT
+CUT_NETS_tune_dac = --net VTUNE
+CUT_NETS_bias     = --net VBP --net VBN
+CUT_NETS_mux4     = --net OUT
+CUT_NETS_outbuf   = --net OUT --net INP --net INN
+
+cut_check = $(KLAYOUT_PYTHON) layout/cut_report.py build/layout/$(1).gds $(CUT_NETS_$(1)) \
+    > build/layout/$(1)_cuts.txt || { cat build/layout/$(1)_cuts.txt; exit 1; }
+
 layout: $(LAYOUT_GDS)
-	$(KLAYOUT_PYTHON) layout/capm_check.py $(LAYOUT_GDS)
+	for block in $(BLOCKS); do \
+	    $(KLAYOUT_PYTHON) layout/capm_check.py build/layout/$$block.gds || exit 1; \
+	    $(KLAYOUT_PYTHON) layout/antenna_check.py build/layout/$$block.gds || exit 1; \
+	done
 	$(KLAYOUT_PYTHON) layout/cover_report.py --min 100 build/layout/channel.gds
-	$(KLAYOUT_PYTHON) layout/cut_report.py build/layout/channel.gds > build/layout/channel_cuts.txt \
-	    || { cat build/layout/channel_cuts.txt; exit 1; }
-	grep -E '^(cuts_min|connections)_' build/layout/channel_cuts.txt
+	$(foreach block,$(BLOCKS),$(call cut_check,$(block));) true
+	grep -E '^(cuts_min|connections)_' $(BLOCKS:%=build/layout/%_cuts.txt)
 
-$(LAYOUT_GDS): $(wildcard layout/*.py)
+build/layout/%.gds: layout/%.py $(filter-out $(BLOCKS:%=layout/%.py),$(wildcard layout/*.py))
 	mkdir -p $(dir $@)
-	$(KLAYOUT_PYTHON) layout/channel.py $@
+	$(KLAYOUT_PYTHON) layout/$*.py $@
 
-# doc/channel_layout.png is generated, and committed with its generator
+# The channel is drawn from its OTA and capacitor array as well.
+build/layout/channel.gds: layout/ota.py layout/capacitors.py
+
+# doc/*_layout.png are generated, and committed with their generator
 layout-png: $(LAYOUT_GDS)
-	$(KLAYOUT_PYTHON) scripts/layout_png.py $(LAYOUT_GDS) doc/channel_layout.png
+	for block in $(BLOCKS); do \
+	    $(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 lint:
 	verilator --lint-only -Wall --top-module selkie_seq_cosim rtl/selkie_seq.sv rtl/selkie_seq_cosim.sv

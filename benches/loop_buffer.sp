@@ -5,33 +5,44 @@
 
 .param vdd=1.8 vref=0.6
 
-* ----------------------------------------------------------------------------
-* Supplies and bias
-* ----------------------------------------------------------------------------
-Vdd      vdd     0        {vdd}
-Ibias    ibias   0        1u
-Ribias   ibias   0        100meg
-Xbias    vdd 0 ibias vbp vbn bias
+* Code 8 keeps every channel's output DC in range at every corner.
+.param code=8
+
+.include benches/drive_fixture.spice
 
 * ----------------------------------------------------------------------------
-* Channel outputs and multiplexer
+* Channels, tune and bias
 * ----------------------------------------------------------------------------
-* Each channel's follower is modelled as 30 kOhm at VREF. Gate 0 is on.
-Vch      chs     0        {vref}
-Rch0     chs     ch0      30k
-Rch1     chs     ch1      30k
-Rch2     chs     ch2      30k
-Rch3     chs     ch3      30k
+* The multiplexer is driven by four channels at their own operating point,
+* so each input sees a channel's follower and its wiring. Gate 0 is on.
+Vsrc     src     0        dc 0 ac 0
+Rel0     src     el0      10k
+Rel1     src     el1      10k
+Rel2     src     el2      10k
+Rel3     src     el3      10k
+Cel0     el0     in0      2n
+Cel1     el1     in1      2n
+Cel2     el2     in2      2n
+Cel3     el3     in3      2n
+Rll0     el0     in0      100meg
+Rll1     el1     in1      100meg
+Rll2     el2     in2      100meg
+Rll3     el3     in3      100meg
+Xch0     vdd 0 in0 ch0 vref vtune vbp vbn channel
+Xch1     vdd 0 in1 ch1 vref vtune vbp vbn channel
+Xch2     vdd 0 in2 ch2 vref vtune vbp vbn channel
+Xch3     vdd 0 in3 ch3 vref vtune vbp vbn channel
+Xdac     vdd 0 vref tune0 tune1 tune2 tune3 tune4 vbp vtune tune_dac
+Xbias    vdd 0 ibias vbp vbn bias
+
 Ren0     vdd     en0      1k
 Renoff   enoff   0        1k
 Xmux     vdd 0 ch0 ch1 ch2 ch3 en0 enoff enoff enoff muxout mux4
 
 * ----------------------------------------------------------------------------
-* Buffer with its loop opened
+* Buffer with its loop opened at INN
 * ----------------------------------------------------------------------------
-* outbuf ties its output to the inverting input inside the cell, so the
-* probe is placed on its core, between the output with the lead and INN.
-Xbuf     vdd 0 muxout feedback out vbp vbn outbuf_core
+Xbuf     vdd 0 muxout feedback out vbp vbn outbuf
 
 * Tian probe
 Vprobe   out     feedback dc 0 ac 1
@@ -44,18 +55,18 @@ Rlead    out     0        1meg
 * ----------------------------------------------------------------------------
 * Closed-loop copy
 * ----------------------------------------------------------------------------
-* The whole cell on its own source, gate and lead, driven only in the third
-* run. Its loop gain is H/(1 - H) of its follower response, and it is echoed
-* as a check on the probe.
-Vcopy    copys   0        dc {vref} ac 0
-Rcopy    copys   copyin   30k
-Xcopymux vdd 0 copyin ch1 ch2 ch3 en0 enoff enoff enoff copymux mux4
-Xcopy    vdd 0 copymux copyout vbp vbn outbuf
+* A second buffer on the same multiplexer output, tied as in the IP and
+* driven through channel 0 in the third run only. Its loop gain is
+* H/(1 - H) of its follower response, echoed as a check on the probe.
+Xcopy    vdd 0 muxout copyout copyout vbp vbn outbuf
 Ccopy    copyout 0        10p
 Rcopyl   copyout 0        1meg
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
 
 * voltage, then current injection
 ac dec 40 100 100meg
@@ -63,26 +74,19 @@ alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 40 100 100meg
 
-* return ratio
+* return ratio, margin taken by the post script
 let v1 = ac1.v(out)
 let i1 = ac1.i(vprobe)
 let v2 = ac2.v(out)
 let i2 = ac2.i(vprobe)
 let loop = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-
-meas ac ugf_hz when loop_db=0 fall=1
-meas ac phase_deg find loop_deg at=ugf_hz
-let pm_deg = 180 + phase_deg
-print ugf_hz
-print pm_deg
+wrdata loop.data loop
 
 * closed-loop check
 alter @iprobe[acmag] = 0
-alter @vcopy[acmag] = 1
+alter @vsrc[acmag] = 1
 ac dec 40 100 100meg
-let follow = v(copyout)/v(copymux)
+let follow = v(copyout)/v(muxout)
 let closed_loop = follow/(1 - follow)
 let closed_db = db(closed_loop)
 let closed_deg = 180/pi*cph(closed_loop)

@@ -31,11 +31,9 @@ alter @vsrc[acmag] = 0
 alter @vvref[acmag] = 1
 ac dec 40 10 100meg
 let loop = v(xch.sum) / (v(vref) - v(xch.sum))
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac ugf_hz when loop_db=0 fall=last
-meas ac loop_phase_deg find loop_deg at=ugf_hz
-let pm = 180 + loop_phase_deg
-echo "pm_deg = $&pm"
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata loop.data loop
 .endc
 .end

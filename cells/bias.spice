@@ -17,8 +17,4 @@ XCF VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * VBN line, 1 uA into an nfet diode
 XMPN VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMND VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire loads
-Cw1 VBP VSS 20f
-Cw2 VBN VSS 20f
 .ends bias

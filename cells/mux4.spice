@@ -6,9 +6,6 @@ X0     VDD VSS IN0 EN0 OUT mux4_gate
 X1     VDD VSS IN1 EN1 OUT mux4_gate
 X2     VDD VSS IN2 EN2 OUT mux4_gate
 X3     VDD VSS IN3 EN3 OUT mux4_gate
-
-* estimated wire loads
-Cw1    OUT   VSS   30f
 .ends mux4
 
 * ----------------------------------------------------------------------------
@@ -27,7 +24,4 @@ XMP    OUT   ENB   IN    VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58
 * enable inverter
 XIN    ENB   EN    VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 XIP    ENB   EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
-
-* estimated wire loads
-Cw1    ENB   VSS   2f
 .ends mux4_gate

@@ -1,15 +1,9 @@
 * ----------------------------------------------------------------------------
-* outbuf.spice   unity-gain buffer onto the output lead
+* outbuf.spice   two-stage amplifier that drives the output lead
 * ----------------------------------------------------------------------------
-.subckt outbuf VDD VSS IN OUT VBP VBN
-Xcore  VDD VSS IN OUT OUT VBP VBN outbuf_core
-.ends outbuf
-
-* ----------------------------------------------------------------------------
-* Two-stage Miller OTA
-* ----------------------------------------------------------------------------
-* outbuf ties OUT to INN. The loop_buffer bench opens the loop at INN.
-.subckt outbuf_core VDD VSS INP INN OUT VBP VBN
+* The unity-gain tie from OUT to INN is made at the instance, so the loop
+* bench can open it outside the drawn cell.
+.subckt outbuf VDD VSS INP INN OUT VBP VBN
 
 * tail, 3 uA
 * Mirror units repeat the bias diode exactly, because the kit's width bins
@@ -59,15 +53,12 @@ XML11  OUT   VBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16
 XML12  OUT   VBP   VDD   VDD   sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * compensation
-* About 4 pF for 0.95 MHz of unity-gain bandwidth. The 10 kOhm nulling
-* resistor puts the zero above the bandwidth. The bottom plate (c1) goes to
-* OUT, which the stage drives hard.
+* About 4.7 pF for 0.85 MHz of unity-gain bandwidth. 48 um rather than 45 um
+* keeps the slew rule of the load above at the low-MIM corner (3 uA times
+* 1 + 10 pF / 4.1 pF, plus 1 uA into the lead, is 11.3 uA). The 10 kOhm
+* nulling resistor puts the zero above the bandwidth. The bottom plate (c1)
+* goes to OUT, which the stage drives hard.
 XRZ    first zero  VSS         sky130_fd_pr__res_high_po   w=0.69 l=20
-XCC    zero  OUT               sky130_fd_pr__cap_mim_m3_1  w=45   l=45
+XCC    zero  OUT               sky130_fd_pr__cap_mim_m3_1  w=48   l=48
 
-* estimated wire loads
-Cw1    tail  VSS   10f
-Cw2    mid   VSS   5f
-Cw3    first VSS   15f
-Cw4    OUT   VSS   30f
-.ends outbuf_core
+.ends outbuf

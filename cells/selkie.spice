@@ -16,7 +16,7 @@ XBIAS VDD VSS IBIAS VBP VBN bias
 
 * multiplexer and lead buffer
 XMUX VDD VSS CH0 CH1 CH2 CH3 EN0 EN1 EN2 EN3 MUXOUT mux4
-XBUF VDD VSS MUXOUT OUT VBP VBN outbuf
+XBUF VDD VSS MUXOUT OUT OUT VBP VBN outbuf
 
 * estimated wire loads
 * The channel outputs and VTUNE run across the array to the mux and the

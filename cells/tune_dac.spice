@@ -201,13 +201,4 @@ XC1B   half1   TUNE3  group3  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 
 XC2A   source  TUNE4B half0   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC2B   source  TUNE4  half1   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-Cw1 VTUNE  VSS 60f
-Cw2 source VSS 5f
-Cw3 VBP    VSS 10f
-Cw4 TUNE0B VSS 3f
-Cw5 TUNE1B VSS 3f
-Cw6 TUNE2B VSS 3f
-Cw7 TUNE3B VSS 3f
-Cw8 TUNE4B VSS 3f
 .ends tune_dac

@@ -37,6 +37,9 @@ CUTS = [
     ("via4",  (71, 44), ("met4",), ("met5",)),
 ]
 
+# resistor body marker, which is no conductor here
+POLY_RESISTOR = (66, 13)
+
 # INN is SUM at the channel's level, so its cuts are among SUM's.
 NETS = ("SUM", "OUT")
 
@@ -60,9 +63,13 @@ def extract(layout, top):
     for name, drawing, _, _ in CUTS:
         layers[name] = l2n.make_layer(layout.layer(*drawing), name)
 
-    # a gate splits its diffusion, and via3 reaches capm only over it
-    layers["sd"] = layers["diff"] - layers["poly"]
+    # A gate splits its diffusion, a resistor body its poly, and via3
+    # reaches capm only over it.
+    gates = layers["poly"]
+    layers["sd"] = layers["diff"] - gates
     l2n.register(layers["sd"], "sd")
+    layers["poly"] = gates - l2n.make_layer(layout.layer(*POLY_RESISTOR), "poly.res")
+    l2n.register(layers["poly"], "poly.conductor")
     layers["via3.capm"] = layers["via3"] & layers["capm"]
     layers["via3.met3"] = layers["via3"] - layers["capm"]
     l2n.register(layers["via3.capm"], "via3.capm")

@@ -23,6 +23,13 @@ NOMINAL_CF = 206e-15     # one 10 x 10 um unit, only to pick the band's code
 SPAN_HZ = (12.0, 200.0)
 SAMPLE_DELAY_S = 4.51e-6
 
+# Levels of the multiplexer transients. The fit reads steps across 0.25 to
+# 0.95 V and a second set from the channel's rail at 1.33 V to mid-scale,
+# and the model is judged on levels inside that range that the fit never
+# reads.
+MUX_FIT_LEVELS = ((0.45, 0.95, 0.25, 0.70), (1.33, 0.55, 1.20, 0.40))
+MUX_COMPARE_LEVELS = (0.30, 1.10, 0.35, 0.60)
+
 # Tones of the crosstalk run, as in the system bench and at its code. The
 # stack's rectification lifts each channel's DC with the high-pass's time
 # constant, and what the baseline fit leaves of that drift reads as
@@ -107,6 +114,26 @@ def channel_source(text):
     return match.group(1).strip() if match else "schematic"
 
 
+def mux_transient(folder, corner, levels):
+    """mux4 and outbuf transient at the given channel levels, as
+    (time, out, muxout, meta)."""
+    run_deck(folder, "benches/model/mux.sp", {**corner, **{f"level{k}": v for k, v in enumerate(levels)}})
+    meta = mux_fit.read_meta(folder / "mux.meta")
+    time, out, muxout = mux_fit.read_transient(folder / "mux.data", meta["tstop"])
+    return time, out, muxout, meta
+
+
+def replace_scalars(text, values):
+    """A fit file's text with the named scalars set to new values."""
+    lines = text.splitlines()
+    for name, value in values.items():
+        found = [index for index, line in enumerate(lines) if line.split()[:1] == [name]]
+        if len(found) != 1:
+            raise MeasurementError(f"the fit file holds {name} {len(found)} times, once expected")
+        lines[found[0]] = f"{name} {value:.12g}"
+    return "\n".join(lines) + "\n"
+
+
 # ----------------------------------------------------------------------------
 # Readers
 # ----------------------------------------------------------------------------
@@ -183,10 +210,10 @@ def main():
     rails = read_table(folder / "band" / "rails.data", names=["rail_high", "rail_low"], min_rows=1)
 
     # multiplexer and buffer
-    run_deck(folder / "mux", "benches/model/mux.sp", corner)
-    meta = mux_fit.read_meta(folder / "mux" / "mux.meta")
-    mux_time, mux_out, mux_node = mux_fit.read_transient(folder / "mux" / "mux.data", meta["tstop"])
-    mux = mux_fit.fit_transient(mux_time, mux_out, mux_node, meta)
+    mux_runs = [mux_transient(folder / f"mux_fit{index}", corner, levels)
+                for index, levels in enumerate(MUX_FIT_LEVELS)]
+    mux = mux_fit.fit_transients(mux_runs)
+    mux_compare = mux_transient(folder / "mux_compare", corner, MUX_COMPARE_LEVELS)
 
     scalars = {"ut": ut, "cin": cin, "cf": cf, "i_leak": leakage, "v_s0": v_sum,
                "rail_high": rails["rail_high"][0], "rail_low": rails["rail_low"][0],
@@ -200,17 +227,31 @@ def main():
     parameters.write_text("\n".join(fit.parameter_lines(scalars, vtune, gate_table, forward_table,
                                                          header)) + "\n")
 
-    # model's multiplexer on the same slots
+    # model's multiplexer on the fitted transients and on the levels that the
+    # fit never read, then with each fitted parameter alone doubled and halved
     mux_binary = build_model(folder / "mux_model", "mux_tb", ["benches/model/mux_tb.sv"])
-    mux_model_path = folder / "mux_model.data"
-    run_model(mux_binary, [f"+selkie_params={parameters}", f"+tclk={meta['tclk'] * 1e9:.9g}",
-                           f"+tfirst={meta['tfirst'] * 1e9:.9g}", f"+tstop={meta['tstop'] * 1e9:.9g}",
-                           *(f"+level{k}={level:.9g}" for k, level in enumerate(mux_fit.levels(meta))),
-                           f"+out={mux_model_path}"], folder / "mux_model.log")
-    mux_model = read_table(mux_model_path, names=["time", "out", "muxout"], min_rows=1000)
-    check_time_axis(mux_model["time"], meta["tstop"] - 5e-9, str(mux_model_path))
-    mux_error = mux_fit.comparison_mv(mux_time, mux_out, mux_model["time"], mux_model["out"],
-                                      mux_fit.check_times(meta))
+
+    def mux_error(fit_path, name):
+        worst = 0.0
+        for index, (time, out, _, meta) in enumerate(mux_runs + [mux_compare]):
+            wave_path = folder / "mux_model" / f"{name}_{index}.data"
+            run_model(mux_binary, [f"+selkie_params={fit_path}", f"+tclk={meta['tclk'] * 1e9:.9g}",
+                                   f"+tfirst={meta['tfirst'] * 1e9:.9g}", f"+tstop={meta['tstop'] * 1e9:.9g}",
+                                   *(f"+level{k}={level:.9g}" for k, level in enumerate(mux_fit.levels(meta))),
+                                   f"+out={wave_path}"], wave_path.with_suffix(".log"))
+            wave = read_table(wave_path, names=["time", "out", "muxout"], min_rows=1000)
+            check_time_axis(wave["time"], meta["tstop"] - 5e-9, str(wave_path))
+            worst = max(worst, mux_fit.window_error_mv(time, out, wave["time"], wave["out"],
+                                                       mux_fit.compare_windows(meta)))
+        return worst
+
+    mux_error_mv = mux_error(parameters, "fitted")
+    perturbed = {}
+    for name, factor, changed in mux_fit.perturbations({key: mux[key] for key in mux_fit.FITTED}):
+        label = f"{name}_x{factor:g}"
+        variant = folder / "mux_model" / f"selkie_fit_{label}.txt"
+        variant.write_text(replace_scalars(parameters.read_text(), changed))
+        perturbed[label] = mux_error(variant, label)
 
     # model's crosstalk, sampled as the system bench samples
     crosstalk_binary = build_model(folder / "crosstalk", "crosstalk_tb",
@@ -245,10 +286,11 @@ def main():
           f" (input couplings taken out: {coupling_text or 'none'}),"
           f" Cf {cf * 1e15:.2f} fF, gain {gain_db:.3f} dB, fhc {fhc_hz:.0f} Hz,"
           f" rails {rails['rail_low'][0]:.3f} to {rails['rail_high'][0]:.3f} V")
-    print(f"mux fit: delay {mux['mux_delay'] * 1e9:.1f} ns; rising {mux['mux_tau_rise'] * 1e9:.1f} ns,"
+    print(f"mux fit: rising delay {mux['mux_delay_rise'] * 1e9:.1f} ns; rising {mux['mux_tau_rise'] * 1e9:.1f} ns,"
           f" {mux['mux_slew_rise'] * 1e-6:.3f} V/us; falling {mux['mux_tau_fall'] * 1e9:.1f} ns,"
           f" {mux['mux_slew_fall'] * 1e-6:.3f} V/us; held level shifted by {mux['mux_hold'] * 1e3:.2f} mV"
-          f" + {mux['mux_hold_gain']:.4f} x level")
+          f" at 0.6 V, {mux['mux_hold_gain'] * 1e3:.2f} mV/V, {mux['mux_hold_curve'] * 1e3:.2f} mV/V2,"
+          f" {mux['mux_hold_cube'] * 1e3:.2f} mV/V3 about it")
     for target, code in zip(fit.TARGETS_HZ, codes):
         label = f"{target:.0f}hz"
         figure(f"code_{label}", code)
@@ -267,8 +309,12 @@ def main():
     figure("mux_tau_fall_ns", mux["mux_tau_fall"] * 1e9)
     figure("mux_slew_rise_v_per_us", mux["mux_slew_rise"] * 1e-6)
     figure("mux_slew_fall_v_per_us", mux["mux_slew_fall"] * 1e-6)
-    figure("mux_error_mv", mux_error)
-    figure("mux_sample_residual_uv", mux_fit.residual_at(mux_time, mux_out, meta, SAMPLE_DELAY_S) * 1e6)
+    print("mux window error with one parameter off: "
+          + ", ".join(f"{label} {value:.2f} mV" for label, value in perturbed.items()))
+    figure("mux_error_mv", mux_error_mv)
+    figure("mux_perturbed_min_mv", min(perturbed.values()))
+    figure("mux_sample_residual_uv", mux_fit.residual_at(mux_compare[0], mux_compare[1], mux_compare[3],
+                                                          SAMPLE_DELAY_S) * 1e6)
     figure("crosstalk_pct", 100 * crosstalk.max())
 
 if __name__ == "__main__":

@@ -9,10 +9,12 @@ from .waveform import MeasurementError, check_time_axis, read_table
 CHANNELS = 4
 SLOT_CLOCKS = 8
 SETTLE_WINDOW_S = 2e-6
-EARLY_S = (0.25e-6, 0.5e-6, 0.75e-6, 1.0e-6)
-DEAD_S = (0.5e-6, 0.95e-6)
+COMPARE_WINDOW_S = (0.1e-6, 2e-6)
 META_NAMES = ["tclk", "tfirst", "tstop", "level0", "level1", "level2", "level3"]
-PARAMETERS = ("mux_delay", "mux_tau_rise", "mux_tau_fall", "mux_slew_rise", "mux_slew_fall")
+PARAMETERS = ("mux_delay_rise", "mux_tau_rise", "mux_tau_fall", "mux_slew_rise", "mux_slew_fall")
+HOLD = ("mux_hold", "mux_hold_gain", "mux_hold_curve", "mux_hold_cube")
+FITTED = PARAMETERS + HOLD
+HOLD_CENTRE_V = 0.6
 
 
 # ----------------------------------------------------------------------------
@@ -43,14 +45,6 @@ def closed(meta, channel):
     return 0.0 if channel == 0 else opened(meta, channel - 1) + meta["tclk"]
 
 
-def check_times(meta):
-    """Instants of the comparison: early in every slot after the first and
-    inside every dead phase."""
-    instants = [closed(meta, channel) + delay for channel in range(1, CHANNELS) for delay in EARLY_S]
-    instants += [opened(meta, channel) + delay for channel in range(CHANNELS) for delay in DEAD_S]
-    return np.array(sorted(instants))
-
-
 # ----------------------------------------------------------------------------
 # Held charge
 # ----------------------------------------------------------------------------
@@ -68,27 +62,38 @@ def hold_steps(time, muxout, meta, margin_s=20e-9):
 
 
 def fit_hold(steps):
-    """Shift = hold + gain * level, through the dead phases."""
+    """Shift as a cubic in the level about HOLD_CENTRE_V, through the dead
+    phases. Returns the coefficients by the names of HOLD."""
     level = np.array([step[0] for step in steps])
     shift = np.array([step[1] for step in steps])
-    if np.ptp(level) < 0.1:
-        raise MeasurementError("the dead phases hold too narrow a range of levels to fit the held charge")
-    gain, hold = np.polyfit(level, shift, 1)
-    return float(hold), float(gain)
+    if len(steps) < 2 * len(HOLD) or np.ptp(level) < 0.5:
+        raise MeasurementError(f"{len(steps)} dead phases over {np.ptp(level):.3f} V are too few or too"
+                               " narrow a range of levels to fit the held charge")
+    coefficients = np.polyfit(level - HOLD_CENTRE_V, shift, len(HOLD) - 1)[::-1]
+    return dict(zip(HOLD, (float(value) for value in coefficients)))
+
+
+def held(level, hold):
+    """MUXOUT after every gate opens, from the level before."""
+    x = level - HOLD_CENTRE_V
+    return level + sum(hold[name] * x ** power for power, name in enumerate(HOLD))
 
 
 # ----------------------------------------------------------------------------
 # Settling
 # ----------------------------------------------------------------------------
-def targets(meta, delay, hold, gain):
-    """Times from which OUT heads for each MUXOUT level, already delayed."""
+def targets(meta, delay_rise, hold):
+    """Times from which OUT heads for each MUXOUT level: at once for a step
+    down, delay_rise later for a step up."""
     level = levels(meta)
-    events = [(0.0, level[0])]
+    steps = [(0.0, level[0])]
     for channel in range(CHANNELS):
-        held = level[channel] + hold + gain * level[channel]
-        events.append((opened(meta, channel) + delay, held))
+        steps.append((opened(meta, channel), held(level[channel], hold)))
         if channel + 1 < CHANNELS:
-            events.append((closed(meta, channel + 1) + delay, level[channel + 1]))
+            steps.append((closed(meta, channel + 1), level[channel + 1]))
+    events = [steps[0]]
+    for (_, before), (time, after) in zip(steps, steps[1:]):
+        events.append((time + (delay_rise if after > before else 0.0), after))
     return events
 
 
@@ -105,12 +110,12 @@ def settle_error(error, slew, tau, elapsed):
                     sign * slew * tau * np.exp(-(elapsed - linear) / tau))
 
 
-def response(parameters, meta, hold, gain, times):
-    """OUT of the model at times, for parameters in the order of
-    PARAMETERS."""
-    delay, tau_rise, tau_fall, slew_rise, slew_fall = parameters
+def response(parameters, meta, hold, times):
+    """OUT of the model at times, for parameters in the order of PARAMETERS
+    and the held charge's coefficients by name."""
+    delay_rise, tau_rise, tau_fall, slew_rise, slew_fall = parameters
     times = np.asarray(times, dtype=float)
-    events = targets(meta, delay, hold, gain)
+    events = targets(meta, delay_rise, hold)
     out = np.full_like(times, levels(meta)[0])
     value = levels(meta)[0]
     for index, (start, target) in enumerate(events):
@@ -136,18 +141,19 @@ def fit_windows(time, meta):
     return keep
 
 
-def fit_settling(time, out, meta, hold, gain):
+def fit_settling(runs, hold):
     """Delay, rising and falling time constants and slew rates by least
-    squares on OUT."""
-    keep = fit_windows(time, meta)
-    if keep.sum() < 100:
-        raise MeasurementError("the transient holds fewer than 100 samples in the fitted windows")
-    step = max(abs(b - a) for a, b in zip(levels(meta), levels(meta)[1:]))
-    start = np.array([10e-9, 100e-9, 100e-9, step / 0.5e-6, step / 0.5e-6])
+    squares on OUT of every run, each a (time, out, meta) triple."""
+    kept = [(time[fit_windows(time, meta)], out[fit_windows(time, meta)], meta) for time, out, meta in runs]
+    if sum(time.size for time, _, _ in kept) < 100:
+        raise MeasurementError("the transients hold fewer than 100 samples in the fitted windows")
+    step = max(abs(b - a) for _, _, meta in runs for a, b in zip(levels(meta), levels(meta)[1:]))
+    start = np.array([50e-9, 100e-9, 100e-9, step / 1e-6, step / 1e-6])
     scale = np.array([10e-9, 100e-9, 100e-9, 1e5, 1e5])
 
     def residual(parameters):
-        return (response(parameters, meta, hold, gain, time[keep]) - out[keep]) * 1e3
+        return np.concatenate([(response(parameters, meta, hold, time) - out) * 1e3
+                               for time, out, meta in kept])
 
     result = least_squares(residual, start, x_scale=scale,
                            bounds=([0.0, 1e-9, 1e-9, 1e3, 1e3], [500e-9, 10e-6, 10e-6, 1e9, 1e9]))
@@ -162,28 +168,71 @@ def read_transient(path, stop):
     return wave["time"], wave["v(out)"], wave["v(muxout)"]
 
 
-def fit_transient(time, out, muxout, meta):
-    """Every multiplexer parameter of the fit file."""
-    hold, gain = fit_hold(hold_steps(time, muxout, meta))
-    parameters = fit_settling(time, out, meta, hold, gain)
-    parameters["mux_hold"] = hold
-    parameters["mux_hold_gain"] = gain
+def fit_transients(runs):
+    """Every multiplexer parameter of the fit file, from runs of
+    (time, out, muxout, meta). The held charge is fitted through the dead
+    phases of all of them, so its range is that of all their levels."""
+    steps = [step for time, _, muxout, meta in runs for step in hold_steps(time, muxout, meta)]
+    hold = fit_hold(steps)
+    parameters = fit_settling([(time, out, meta) for time, out, _, meta in runs], hold)
+    parameters.update(hold)
     return parameters
 
 
 # ----------------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------------
-def comparison_mv(reference_time, reference_out, model_time, model_out, instants):
-    """Largest difference of the model's OUT from the transistors' at the
-    instants, in mV."""
-    instants = np.asarray(instants, dtype=float)
+def compare_windows(meta):
+    """From 0.1 to 2 us after each enable rises, and every dead phase."""
+    windows = [(closed(meta, channel) + COMPARE_WINDOW_S[0], closed(meta, channel) + COMPARE_WINDOW_S[1])
+               for channel in range(1, CHANNELS)]
+    windows += [(opened(meta, channel), opened(meta, channel) + meta["tclk"] - 20e-9) for channel in range(CHANNELS)]
+    return sorted(windows)
+
+
+def window_error_mv(reference_time, reference_out, model_time, model_out, windows, step_s=5e-9):
+    """Worst RMS difference of the model's OUT from the transistors' over
+    the windows, each sampled every step_s, in mV."""
+    starts = [start for start, _ in windows]
+    stops = [stop for _, stop in windows]
     for name, time in (("transistor", reference_time), ("model", model_time)):
-        if instants.min() < time[0] or instants.max() > time[-1]:
-            raise MeasurementError(f"the {name} run does not cover every compared instant")
-    reference = np.interp(instants, reference_time, reference_out)
-    model = np.interp(instants, model_time, model_out)
-    return float(np.max(np.abs(model - reference)) * 1e3)
+        if min(starts) < time[0] or max(stops) > time[-1]:
+            raise MeasurementError(f"the {name} run does not cover every compared window")
+    worst = 0.0
+    for start, stop in windows:
+        instants = np.arange(start, stop, step_s)
+        if instants.size < 10:
+            raise MeasurementError(f"the window from {start:.4g} s to {stop:.4g} s is too short")
+        difference = np.interp(instants, model_time, model_out) - np.interp(instants, reference_time,
+                                                                            reference_out)
+        worst = max(worst, float(np.sqrt(np.mean(difference ** 2))))
+    return worst * 1e3
+
+
+def perturbations(parameters, factors=(2.0, 0.5)):
+    """Each fitted parameter alone times each factor, as (name, factor,
+    parameters)."""
+    for name in FITTED:
+        for factor in factors:
+            yield name, factor, dict(parameters, **{name: parameters[name] * factor})
+
+
+def overshoot_mv(time, out, meta):
+    """Largest excursion of OUT above its level at the end of the slot, over
+    the slots that step upward."""
+    worst = 0.0
+    level = levels(meta)
+    for channel in range(1, CHANNELS):
+        if level[channel] <= level[channel - 1]:
+            continue
+        inside = (time >= closed(meta, channel)) & (time < opened(meta, channel) - 20e-9)
+        if inside.sum() < 10:
+            raise MeasurementError(f"slot {channel} holds fewer than 10 samples")
+        final = float(np.interp(opened(meta, channel) - 20e-9, time, out))
+        worst = max(worst, float(out[inside].max()) - final)
+    if not any(b > a for a, b in zip(level, level[1:])):
+        raise MeasurementError("no slot steps upward, so no overshoot can be read")
+    return worst * 1e3
 
 
 def residual_at(time, out, meta, delay_s):

@@ -14,7 +14,7 @@ package selkie_fit;
 
     localparam int CODES      = 32;
     localparam int STACK_ROWS = 1024;
-    localparam int SCALARS    = 17;
+    localparam int SCALARS    = 19;
 
     localparam int UT            = 0;
     localparam int CIN           = 1;
@@ -30,9 +30,14 @@ package selkie_fit;
     localparam int MUX_TAU_FALL  = 11;
     localparam int MUX_SLEW_RISE = 12;
     localparam int MUX_SLEW_FALL = 13;
-    localparam int MUX_DELAY     = 14;
-    localparam int MUX_HOLD      = 15;
-    localparam int MUX_HOLD_GAIN = 16;
+    localparam int MUX_DELAY_RISE = 14;
+    localparam int MUX_HOLD       = 15;
+    localparam int MUX_HOLD_GAIN  = 16;
+    localparam int MUX_HOLD_CURVE = 17;
+    localparam int MUX_HOLD_CUBE  = 18;
+
+    // level about which the held charge is expanded, V
+    localparam real HOLD_CENTRE = 0.6;
 
     real scalar     [SCALARS];
     real vtune      [CODES];
@@ -60,9 +65,11 @@ package selkie_fit;
         if (index == MUX_TAU_FALL)  return "mux_tau_fall";
         if (index == MUX_SLEW_RISE) return "mux_slew_rise";
         if (index == MUX_SLEW_FALL) return "mux_slew_fall";
-        if (index == MUX_DELAY)     return "mux_delay";
+        if (index == MUX_DELAY_RISE) return "mux_delay_rise";
         if (index == MUX_HOLD)      return "mux_hold";
         if (index == MUX_HOLD_GAIN) return "mux_hold_gain";
+        if (index == MUX_HOLD_CURVE) return "mux_hold_curve";
+        if (index == MUX_HOLD_CUBE) return "mux_hold_cube";
         return "";
     endfunction
 
@@ -150,7 +157,7 @@ package selkie_fit;
                 && !(scalar[k] > 0.0))
                 $fatal(1, "%s: %s: key %s is %g, it must be positive", who, path, scalar_name(k), scalar[k]);
         for (int k = 0; k < SCALARS; k++)
-            if ((k == NOISE_WHITE || k == NOISE_FLICKER || k == MUX_DELAY) && scalar[k] < 0.0)
+            if ((k == NOISE_WHITE || k == NOISE_FLICKER || k == MUX_DELAY_RISE) && scalar[k] < 0.0)
                 $fatal(1, "%s: %s: key %s is %g, it must not be negative", who, path, scalar_name(k), scalar[k]);
         if (!(scalar[RAIL_HIGH] > scalar[RAIL_LOW]))
             $fatal(1, "%s: %s: key rail_high (%g) must lie above rail_low (%g)", who, path,
@@ -163,11 +170,12 @@ endpackage
 // Multiplexer and output buffer
 // ----------------------------------------------------------------------------
 // MUXOUT follows the closed gate. When the last gate opens, MUXOUT keeps its
-// charge, shifted by the gates' own charge as fitted (mux_hold + mux_hold_gain
-// times the level). OUT follows MUXOUT after mux_delay, slewing while the
-// error exceeds the slew rate times the time constant and settling
-// exponentially below that, each with its own rising and falling value.
-// Both parts are solved exactly over a step.
+// charge, shifted by the gates' own charge as fitted: a cubic in the level
+// about 0.6 V (mux_hold, mux_hold_gain, mux_hold_curve, mux_hold_cube). OUT
+// falls toward MUXOUT at once and rises toward it mux_delay_rise later,
+// slewing while the error exceeds the slew rate times the time constant and
+// settling exponentially below that, each with its own rising and falling
+// value. Both parts are solved exactly over a step.
 module selkie_mux #(
     parameter string PARAMS  = "selkie_fit.txt",
     parameter real   STEP_NS = 10.0
@@ -182,11 +190,11 @@ module selkie_mux #(
 );
     import selkie_fit::*;
 
-    localparam int HISTORY = 64;
-
-    real tau_rise, tau_fall, slew_rise, slew_fall, hold, hold_gain, start_v;
-    int  delay_steps;
-    real history [HISTORY];
+    real tau_rise, tau_fall, slew_rise, slew_fall, start_v;
+    real hold [4];
+    int  rise_steps;
+    int  depth;
+    real history [];
     int  head;
     bit  started;
     bit  was_closed;
@@ -199,13 +207,16 @@ module selkie_mux #(
         tau_fall    = scalar[MUX_TAU_FALL] * 1e9;
         slew_rise   = scalar[MUX_SLEW_RISE] * 1e-9;
         slew_fall   = scalar[MUX_SLEW_FALL] * 1e-9;
-        hold        = scalar[MUX_HOLD];
-        hold_gain   = scalar[MUX_HOLD_GAIN];
+        hold[0]     = scalar[MUX_HOLD];
+        hold[1]     = scalar[MUX_HOLD_GAIN];
+        hold[2]     = scalar[MUX_HOLD_CURVE];
+        hold[3]     = scalar[MUX_HOLD_CUBE];
         start_v     = scalar[V_S0];
-        delay_steps = int'(scalar[MUX_DELAY] * 1e9 / STEP_NS);
-        if (delay_steps >= HISTORY)
-            $fatal(1, "selkie_mux: mux_delay spans %0d steps of %g ns, at most %0d", delay_steps,
-                   STEP_NS, HISTORY - 1);
+        rise_steps  = int'(scalar[MUX_DELAY_RISE] * 1e9 / STEP_NS);
+
+        // delay line, one step longer than the fitted delay
+        depth   = rise_steps + 1;
+        history = new[depth];
         muxout  = start_v;
         out     = start_v;
         started = 1'b0;
@@ -226,6 +237,22 @@ module selkie_mux #(
         return target - error * $exp(-dt / tau);
     endfunction
 
+    // OUT heads down for MUXOUT at once, or up for MUXOUT as it was one
+    // rising delay ago, and holds while neither leads it away.
+    function automatic real target(input real value);
+        real rising;
+        rising = history[(head - rise_steps + depth) % depth];
+        if (muxout < value) return muxout;
+        if (rising > value) return rising;
+        return value;
+    endfunction
+
+    function automatic real held(input real level);
+        real x;
+        x = level - HOLD_CENTRE;
+        return level + hold[0] + x * (hold[1] + x * (hold[2] + x * hold[3]));
+    endfunction
+
     // Two closed gates short their channels, so MUXOUT takes their mean.
     always #(STEP_NS) begin
         real sum;
@@ -239,18 +266,18 @@ module selkie_mux #(
         if (closed > 0)
             muxout = sum / closed;
         else if (was_closed)
-            muxout = muxout + hold + hold_gain * muxout;
+            muxout = held(muxout);
         was_closed = closed > 0;
 
         if (!started) begin
             out = muxout;
-            for (int k = 0; k < HISTORY; k++) history[k] = muxout;
+            for (int k = 0; k < depth; k++) history[k] = muxout;
             head    = 0;
             started = 1'b1;
         end
-        head          = (head + 1) % HISTORY;
+        head          = (head + 1) % depth;
         history[head] = muxout;
-        out = settle_out(out, history[(head - delay_steps + HISTORY) % HISTORY], STEP_NS);
+        out = settle_out(out, target(out), STEP_NS);
     end
 
 endmodule

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
-# layout_png.py   writes doc/channel_layout.png from the drawn channel
+# layout_png.py   picture of a drawn block for the documents
 # ----------------------------------------------------------------------------
-# Run by $PYTHON_EXE after make layout. It generates the committed picture
-# doc/channel_layout.png, so rerun it whenever layout/ changes.
+# Run by $PYTHON_EXE through make layout-png. It generates the committed
+# pictures doc/BLOCK_layout.png, so rerun it whenever layout/ changes.
 import os
 import sys
 
@@ -11,7 +11,7 @@ import klayout.lay as lay
 GDS = "build/layout/channel.gds"
 PNG = "doc/channel_layout.png"
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-SIZE = 900
+SIZE = 700
 
 
 def main(gds=GDS, png=PNG):

@@ -52,3 +52,22 @@ def test_a_net_left_unlabelled_cannot_pass(tmp_path):
     # SUM is asked for but only OUT is labelled
     path = joint(tmp_path / "out_only.gds", 2)
     assert cut_report.main([str(path)]) == 2
+
+
+def test_resistor_body_splits_its_poly(tmp_path):
+    # a poly strip with a res_high_po body in the middle and one licon at
+    # each head, under li labelled A and B: the two heads are two nets
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("top")
+    cell.shapes(layout.layer(66, 20)).insert(db.DBox(0, 0, 0.69, 10))
+    cell.shapes(layout.layer(66, 13)).insert(db.DBox(0, 2, 0.69, 8))
+    for name, y in (("A", 0.5), ("B", 9.3)):
+        cell.shapes(layout.layer(66, 44)).insert(db.DBox(0.26, y, 0.43, y + 0.17))
+        cell.shapes(layout.layer(67, 20)).insert(db.DBox(0, y - 0.1, 0.69, y + 0.27))
+        cell.shapes(layout.layer(67, 5)).insert(db.DText(name, db.DTrans(db.DVector(0.3, y))))
+    path = tmp_path / "resistor.gds"
+    layout.write(str(path))
+    found = cut_report.connections(path, ["A", "B"])
+    assert [count for _, _, count in found["A"]] == [1]
+    assert [count for _, _, count in found["B"]] == [1]

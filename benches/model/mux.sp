@@ -12,9 +12,10 @@
 .param tfirst=1u
 .param tstop={tfirst + 3*tslot + tdead}
 
-* Channel 0 holds OUT at the start. The next three slots step OUT by +0.4 V,
-* -0.4 V and +0.2 V, the first two being the largest step at OUT.
-.param level0=0.45 level1=0.85 level2=0.45 level3=0.65
+* Channel 0 holds OUT at the start. The next three slots step OUT by +0.5 V,
+* -0.5 V and +0.25 V, over the 0.45 to 0.95 V that OUT reaches at 4 mVpp.
+* The model's fit and comparison set other levels.
+.param level0=0.45 level1=0.95 level2=0.45 level3=0.70
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -56,7 +57,7 @@ Ven3     en3     0        pulse(0 {vdd} {tfirst + 2*tslot + tdead} 0.15n 0.15n {
 * ----------------------------------------------------------------------------
 Xmux     vdd 0 ch0 ch1 ch2 ch3 en0 en1 en2 en3 muxout mux4
 Cwmux    muxout  0        20f
-Xbuf     vdd 0 muxout out vbp vbn outbuf
+Xbuf     vdd 0 muxout out out vbp vbn outbuf
 Clead    out     0        10p
 Rlead    out     0        1meg
 

@@ -91,8 +91,18 @@ system: cosim layout
 
 # Corner crossings, outside CI. The configuration includes no locked limits,
 # so the lock check cannot pass there and only the spec check is run.
+CROSSINGS_JOBS ?= 1
+
 crossings: cosim layout
-	$(SIGNOFF) run runs/crossings.toml --only spec -j 1
+	$(SIGNOFF) run runs/crossings.toml --only spec -j $(CROSSINGS_JOBS)
+
+# The model bench at one corner, in build/signoff/model.CORNER. signoff sim
+# also fails when a row misses, so the bench's own end is read instead: its
+# last figure is printed only after every simulation and fit has run.
+model_run = rm -rf build/signoff/model.$(1); \
+    $(SIGNOFF) sim $(CONFIG) model --corner $(1) --out build/signoff/model.$(1); \
+    grep -q '^crosstalk_pct = ' build/signoff/model.$(1)/spec/model/$(1)/command.log \
+        || { echo "the model bench did not finish at $(1)"; exit 1; }
 
 # Recovery from a falling 300 mV electrode step, outside CI, on the
 # transistors and then on the model fitted at the same corner and code. Each
@@ -102,7 +112,7 @@ STEP_CORNERS = tt slow_cold
 step: cosim layout
 	for corner in $(STEP_CORNERS); do \
 	    $(SIGNOFF) sim runs/step.toml step --corner $$corner --out build/signoff/step.$$corner || exit 1; \
-	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/signoff/model.$$corner || exit 1; \
+	    $(call model_run,$$corner); \
 	    code=$$(awk 'NR == 2 { print $$1 }' build/signoff/step.$$corner/spec/step/$$corner/step.meta); \
 	    echo "model at $$corner, code $$code"; \
 	    $(PYTHON) -m measure.model_step --code $$code --out build/step/$$corner \
@@ -116,7 +126,7 @@ RECORD_CODE ?= 13
 RECORD_DIR   = build/record
 
 record: layout
-	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/signoff/model.tt
+	$(call model_run,tt)
 	rm -rf $(RECORD_DIR)
 	mkdir -p $(RECORD_DIR)
 	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module record_tb \
@@ -133,7 +143,7 @@ FIT_CORNERS = tt slow_cold fast_hot
 
 model-fits: layout
 	for corner in $(FIT_CORNERS); do \
-	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/signoff/model.$$corner || exit 1; \
+	    $(call model_run,$$corner); \
 	    { echo "# model/selkie_fit_$$corner.txt is generated, and make model-fits writes it again"; \
 	      echo "# run: $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/signoff/model.$$corner"; \
 	      cat build/signoff/model.$$corner/spec/model/$$corner/selkie_fit.txt; \

@@ -15,9 +15,10 @@ X3     VDD VSS IN3 EN3 OUT mux4_gate
 
 * transmission gate
 * Low-threshold devices, because standard ones leave the gate nearly open
-* around 0.85 V at 1.62 V and 0 C (200 kOhm). These stay under 12 kOhm from
-* 0.45 to 0.85 V there, and their small area keeps charge injection and the
-* load on the channel output low.
+* around 0.85 V at 1.62 V and 0 C (200 kOhm). These stay under 12 kOhm over
+* the 0.45 to 0.95 V that OUT reaches at 4 mVpp (11.4 kOhm at 0.85 V), and
+* their small area keeps charge injection and the load on the channel
+* output low.
 XMN    OUT   EN    IN    VSS   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMP    OUT   ENB   IN    VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
 

@@ -308,8 +308,8 @@ case, its severity, the fix and what covers it. No limit was eased.
      - high
      - The leaf named outbuf becomes the open-loop amplifier with INN as a
        port, and the unity-gain tie moves to its instance.
-     - Not built yet: the periphery's drawing. loop_buffer in
-       signoff/periphery.toml stands on the pending list.
+     - loop_buffer in signoff/periphery.toml on the drawn buffer, with
+       its probe between OUT and INN of the instance, at three corners.
    * - P2
      - A stack shielded by a dummy unit of the array puts diffusion under a
        capm, and a query that fails on anything under a capm would fail
@@ -322,10 +322,10 @@ case, its severity, the fix and what covers it. No limit was eased.
      - At the sample point the buffer's residual is e^-22 of the step, so a
        comparison there cannot see a doubled time constant.
      - high
-     - The model is compared with its own fit transient early in the slot
-       and in the dead phase.
-     - The model bench's multiplexer comparison row and its test with a
-       doubled time constant and slew rate.
+     - The model is compared with its transients early in the slot and in
+       the dead phase, now over whole windows (R28).
+     - model_mux and model_mux_sensitivity at every corner, and the tests
+       of each fitted parameter doubled and halved.
    * - P4
      - A vdsat probe in ac.sp voids every row of the deck on the extracted
        channel, whose devices are renumbered.
@@ -339,3 +339,115 @@ case, its severity, the fix and what covers it. No limit was eased.
      - medium
      - Set aside for the deep n-well follower of R17.
      - thd_large and model_flc at every corner.
+
+3 Findings on the redrawn channel and the fitted multiplexer model
+==================================================================
+
+The landing that made the channel tape-out clean was read again in three
+parts: circuits and benches with the run's operating points and waveforms,
+the layout from its GDS with Magic's antenna check and abutment trials, and
+the model, logic and documents against the run's values. The plan for the
+modes and the macro was then read for faults (P14 here, the rest with the
+modes). Each finding below has its failing case, its severity, the fix and
+what covers it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - model_mux took the largest error at a few instants, and a halved
+       rising time constant, a halved held-charge gain, a doubled delay or
+       no held charge at all left it under its 20 mV limit at some corner.
+     - high
+     - The row is now the worst RMS difference over 0.1 to 2 us after each
+       enable rises and over each dead phase, on three transients, with a
+       limit of 8 mV. A second row prints the least figure with any one
+       fitted parameter doubled or halved and must exceed the same 8 mV.
+     - model_mux and model_mux_sensitivity at every corner in
+       signoff/selkie.toml, and tests/test_model_mux.py, which runs the
+       model in Icarus with each of the nine fitted parameters doubled and
+       halved against the tt transients.
+   * - R29
+     - The model was fitted and judged on the same steps between 0.45 and
+       0.85 V, and was 43 mV off on steps between 0.30 and 1.10 V.
+     - high
+     - The fit reads two transients, one over 0.25 to 0.95 V and one from
+       the channel's rail at 1.33 V to mid-scale and back up to 1.20 V, and
+       the comparison adds a third at levels that the fit never reads
+       (0.30, 1.10, 0.35 and 0.60 V). Rising steps now have a delay of
+       their own, and the held charge is a cubic in the level about 0.6 V,
+       which holds over 0.25 to 1.33 V, as the datasheet states.
+     - model_mux at every corner, and the model tests on the three tt
+       transients.
+   * - R30
+     - The results tables labelled model rows "extracted channel" where
+       their figure compared the model with a transient of other blocks.
+     - medium
+     - scripts/results_table.py names what each row's figure simulated,
+       block by block, and "model against the extracted mux4 and outbuf"
+       or "model against the extracted channel" for the model rows.
+     - The results tables of the README and the datasheet.
+   * - R31
+     - The model's delay line held 64 steps, so a long delay at a 1 ns step
+       stopped it with $fatal.
+     - low
+     - The delay line is sized from the fitted rising delay.
+     - A model test with a 500 ns delay at a 1 ns step.
+   * - R32
+     - The channel's pins and edges do not let four channels abut.
+     - high
+     - The four periphery blocks are drawn for the macro's floorplan: pins
+       on the top edge, supply straps from edge to edge, inner nets 1 um,
+       n-well 0.64 um and capm 1.5 um from the boundary. The channel's own
+       pins move with its redrawing for the modes.
+     - The periphery's drawings in signoff/periphery.toml. Not built yet
+       for the channel, whose abutment trial comes with that redrawing.
+   * - R33
+     - The follower's deep n-well junctions are modelled nowhere, and the
+       kit's diode gave a false operating point.
+     - medium
+     - Comes with the channel's redrawing for the modes.
+     - Not built yet.
+   * - R34
+     - The buffer's load broke its slew rule at the low-MIM corner, and a
+       rising step overshot by 5.1 mV at fast_hot.
+     - medium
+     - The compensation capacitor grew from 45 um to 48 um a side before
+       the buffer was drawn.
+     - buffer_overshoot, a row of the project's own (at most 2 mV) in
+       signoff/selkie.toml and signoff/periphery.toml at every corner.
+       With the 45 um capacitor the same bench read 8.65 mV at fast_hot
+       on a 0.5 V step (schematic buffer).
+   * - R35
+     - At 4 mVpp OUT swings to 0.95 V, where the multiplexer and buffer
+       were specified and benched to 0.85 V.
+     - low
+     - The range of OUT is 0.45 to 0.95 V in the pin table, the mux4
+       comment and the datasheet, and the buffer's step bench steps from
+       0.45 to 0.95 V and back.
+     - buffer_step at every corner, and the model's fit transient over
+       0.25 to 0.95 V.
+   * - R36
+     - A deck run by hand without the kit's compatibility mode read
+       another code nearest 10 Hz than the sign-off.
+     - low
+     - A .spiceinit at the project's root sets the kit's mode.
+     - A hand run from the root of the offset deck of a sign-off run at
+       fast_hot gave code 9 and 13.2644 mV, the sign-off's figures; without
+       the .spiceinit it gave code 10 and 9.747 mV.
+   * - P14
+     - A loop bench that reads the last unity crossing reads -151 degrees
+       for a loop whose first crossing has 102.
+     - medium
+     - Both loop benches write their loop gain, and measure/loop_margin.py
+       takes the first crossing with the phase unwrapped.
+     - tests/test_loop_margin.py, with a loop gain that crosses unity a
+       second time at 40 MHz, and loop_channel and loop_buffer at every
+       corner.
+

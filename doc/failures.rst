@@ -366,3 +366,184 @@ system bench takes the transistors' (0.041 % at tt).
 Without -s, Icarus elaborated selkie_mux as a second top module beside the
 testbench, and the model's tests ran about seven times slower. Every Icarus
 build of the model names its top module.
+
+9 Periphery layout
+==================
+
+9.1 String switches too far from a substrate tap
+------------------------------------------------
+
+The first drawing of the tune generator placed its five switch rows above
+the string with no tap between them, and Magic reported LU.2 (an nfet more
+than 15 um from a p-tap) on the upper rows. A VSS tap strip now runs under
+the first switch row, and the row pitch fell from 3.2 um to 3.0 um so that
+the fifth row lies 14 um from it (Magic DRC of the drawn tune_dac).
+
+9.2 Replica gate pad beside the feed's poly
+-------------------------------------------
+
+The replica's gate pad lay 0.19 um from the first feed pfet's poly, under
+the 0.21 um of poly.2, in both decks. The replica moved down to leave
+0.29 um.
+
+9.3 Tap contacts snapped under their space
+------------------------------------------
+
+The licons of a long tap strip came out 0.165 um apart in both decks.
+devices.centres() snaps centres that fall on half the grid with Python's
+round(), which rounds some up and some down. The strip's contacts are now
+spaced 0.2 um, as the channel's rings already were. The primitive itself is
+unchanged, and a long tap drawn with it can meet the same fault.
+
+9.4 Implant of the tap strip against the string's
+-------------------------------------------------
+
+The tap strip's p+ implant ended 0.325 um from the string's, inside psdm.1.
+The switch rows and the strip moved up 0.1 um.
+
+9.5 Buffer pfets too far from an n-tap
+--------------------------------------
+
+The buffer's three rows of 4/4 pfet units had one n-tap row above them, and
+the lowest row lay 15.4 um from it, which Magic reported as LU.3. An n-tap
+row in li now runs under that row's gate pads, tied by mcon to its VDD
+source lines.
+
+9.6 Pin past the cell's edge
+----------------------------
+
+The buffer's VBP pin ran 0.25 um past the top edge, because the riser's end
+cap was drawn from the edge outward. It now ends half a track short of the
+edge, and the cell's bounding box is its drawn height again.
+
+9.7 Cut report joined the two ends of a resistor
+------------------------------------------------
+
+layout/cut_report.py took all poly as one conductor, so the bias filter's
+resistor joined IBIAS and VBP into one net, and the report stopped with
+"net VBP is not labelled". It now takes the poly of a resistor body
+(poly.res, 66/13) out of the conductor, and a test draws a resistor whose
+two heads must be two nets.
+
+9.8 One enable coupled three times as hard to OUT
+-------------------------------------------------
+
+The multiplexer was first drawn with its OUT riser between the second and
+third gates, beside EN2. Extraction gave 0.379 fF from EN2 to OUT against
+0.13 fF from EN1 and EN3 and 0.02 fF from EN0, so channel 2's enable kicked
+the held MUXOUT about 10 mV further than the others when it fell (-30.4 mV
+at 0.35 V against -18.3 mV at 0.30 V on channel 0, model bench at tt), and
+the model's held charge, a function of the level alone, could not follow
+it. The riser now stands one pitch left of the first gate, where a gate
+before it would have its OUT line, and every gate's OUT line runs to the
+top edge, so each EN line has an OUT line of the same length 1.95 um to its
+left. The four couplings extract as 0.198 fF each, and the cell grew from
+152 um2 to 170 um2.
+
+10 Multiplexer model on the drawn blocks
+========================================
+
+10.1 The model missed steps that it had not been fitted to
+----------------------------------------------------------
+
+With the fit of the second revision (one delay, a held shift linear in the
+level, fitted to steps between 0.45 and 0.85 V), the model's OUT was up to
+47 mV from the transistors' on a rising step from 0.28 to 1.10 V at tt, and
+the worst window RMS over 0.1 to 2 us of each slot and every dead phase was
+24.9 mV (model bench at tt, schematic mux4 and outbuf). On a rising step
+the buffer's slope takes about 300 ns to reach its slew rate of 0.60 V/us
+(0.41, 0.53 and 0.57 V/us over the first three 100 ns), while a falling step
+starts at its full rate. One delay (12.5 ns) could not serve both, and the
+fit took a rising slew rate of 0.551 V/us instead, which falls behind on a
+long rising step.
+
+10.2 Two delays, one of them zero
+---------------------------------
+
+A delay for each direction brought the figure down to 14 mV, but the
+falling delay fitted to zero, and a parameter at zero is no parameter that
+a doubling can show. The model now delays only rising steps, and a falling
+step starts at once.
+
+10.3 Held charge curved over the channel's range
+------------------------------------------------
+
+Without the mux4 cell's estimated 30 fF on OUT (dropped when mux4 was
+drawn), the shift of the held MUXOUT grew and curved: -30.4 mV at 0.25 V,
+-20.3 mV at 0.60 V, +16.4 mV at 0.95 V and +60.6 mV at 1.33 V at tt. A line
+through the dead phases left up to 11 mV. The held shift is now a cubic in
+the level about 0.6 V, first fitted through the eight dead phases of the
+two fit transients, whose levels run from 0.25 V to the channel's rail, and
+a cubic left under 2 mV there.
+
+10.4 Rising target taken during a fall
+--------------------------------------
+
+The first model with a rising delay looked for a rising target before a
+falling one, so for one delay after every falling step it took MUXOUT of
+40 ns before, which lay above OUT, and pulled OUT back up. The comparison
+read 17 mV in that slot against 3 mV for the fit's own response in Python.
+The model now heads down at once whenever MUXOUT lies below OUT.
+
+10.5 Window past the transient's end
+------------------------------------
+
+The last dead phase's window ended exactly at the transient's last sample,
+and the model's 5 ns output stops just short of it, so the bench stopped
+with "the transistor run does not cover every compared window". Dead-phase
+windows now end 20 ns before the next edge, as the held-charge reading does.
+
+10.6 Rising steps past the buffer's range
+-----------------------------------------
+
+The second fit transient first rose to 1.20 V and started from 1.33 V at
+every corner. At slow_cold the channel's own rail is 1.10 V, and above about
+1.0 V the buffer's rising steps there settle with a tail of 0.09 to
+0.02 V/us for a microsecond after the slew, which the model's one rising
+time constant cannot follow: the window figure read 16.2 mV at slow_cold
+against 12.6 mV at tt and fast_hot (model bench, extracted blocks). The
+second transient now starts on the channel's high rail at the corner
+(1.32 V at tt, 1.10 V at slow_cold, 1.55 V at fast_hot) and rises no
+higher than 0.95 V, the top of the buffer's specified range, and the
+comparison's levels (0.30, 0.90, 0.35 and 0.60 V) stay inside it.
+
+10.7 One window limit for every corner
+--------------------------------------
+
+The window row must hold the fitted model at every corner and fail with
+any one fitted parameter doubled or halved at every corner. The attempts,
+each on the model bench at the three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Fitted model (mV), tt, slow_cold, fast_hot
+     - Least with one parameter off (mV)
+   * - One delay, held charge a line in the level, steps from 0.45 to
+       0.85 V (schematic mux4 and outbuf, tt only)
+     - 24.9
+     - 18.1, under the fit itself
+   * - A delay for each direction (tt only, Python response)
+     - 14.2
+     - 14.2: the falling delay fitted to zero
+   * - Rising delay, cubic held charge fitted through the dead phases,
+       second transient from the corner's rail (extracted blocks)
+     - 3.70, 4.84, 6.25
+     - 5.90, 4.45, 10.72
+   * - The same with every parameter fitted by least squares on OUT at
+       once (extracted blocks)
+     - 3.55, 3.70, 5.33
+     - 7.03, 3.68, 9.20
+
+The last is the model as built, with a limit of 6 mV. The window row
+(model_mux) is met at every corner. The sensitivity row
+(model_mux_sensitivity) is met at tt and fast_hot and missed at slow_cold,
+where the cubic term fits to -3.7 mV/V3 and the rising delay to 21.7 ns:
+doubling or halving either moves the figure to 3.68 to 4.58 mV, below the
+6 mV that the fitted model needs at fast_hot. A quadratic held charge
+gave 4.19, 3.69 and 6.37 mV with 7.50, 4.62 and 9.09 mV off, and comparison
+windows of 0.1 to 1 us gave no limit between the two either (exploration
+on the same transients in Python). The row stands in the open items with
+its best figure.
+

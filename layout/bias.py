@@ -7,8 +7,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (RES_NPC, RES_PSDM, RES_RPM, RES_SLOT, box, grown,  # noqa: E402
-                     label, mim, mos, rect, tap, via, via_at)
+from devices import (RES_NPC, RES_PSDM, RES_RPM, RES_SLOT, box, grown, hline,  # noqa: E402
+                     main, mim, mos, rect, tap, via, via_at)
 from layers import (LI, LICON, MET1, MET2, MET3, MET4, NPC, NWELL, POLY,  # noqa: E402
                     POLYRES, PSDM, RPM)
 
@@ -60,9 +60,6 @@ STACK        = 0.8            # two by two cuts a level
 PAD_VIA      = 1.0            # along a gate pad
 PAD_INSET    = 0.3
 
-
-def hline(cell, layer, x1, x2, y, width=TRACK):
-    return rect(cell, layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
 
 
 def vline(cell, layer, x, y1, y2, width=PIN_WIDTH):
@@ -209,14 +206,5 @@ def draw(layout):
     return cell, ports
 
 
-def pins(cell, ports):
-    for name, (layer, shape) in ports.items():
-        label(cell, layer, name, shape.center().x, shape.center().y)
-
-
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, ports = draw(layout)
-    pins(cell, ports)
-    layout.write(sys.argv[1] if len(sys.argv) > 1 else "bias.gds")
+    main(draw, "bias")

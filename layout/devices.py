@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import sys
 
 import klayout.db as db
 
@@ -297,3 +298,36 @@ def mim(cell, x, y, w, l):
     cuts(cell, VIA3, inside, 0.2, MIM_VIA_PITCH - 0.2)
     top = box(cell, MET4, grown(plate, -MIM_M4_MARGIN))
     return top, bottom
+
+
+# ----------------------------------------------------------------------------
+# Wires and the top cell
+# ----------------------------------------------------------------------------
+TRACK = 0.5
+
+
+def hline(cell, layer, x1, x2, y, width=TRACK):
+    """Wire from x1 to x2 whose ends reach half its width beyond them."""
+    return rect(cell, layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vline(cell, layer, x, y1, y2, width=TRACK):
+    """Wire from y1 to y2 whose ends reach half its width beyond them."""
+    return rect(cell, layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+def pins(cell, ports):
+    for name, (layer, shape) in ports.items():
+        label(cell, layer, name, shape.center().x, shape.center().y)
+
+
+def main(draw, name):
+    """Writes the cell that draw makes, with its ports labelled, to the GDS
+    named on the command line."""
+    if len(sys.argv) != 2:
+        sys.exit(f"usage: {name}.py OUT.gds")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, ports = draw(layout)
+    pins(cell, ports)
+    layout.write(sys.argv[1])

@@ -7,18 +7,24 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (LICON_SIZE, cuts, label, licons, mos, rect, tap, via,  # noqa: E402
+from devices import (LICON_SIZE, cuts, licons, main, mos, rect, tap, via,  # noqa: E402
                      via_at)
 from layers import LI, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
-# Four copies of one gate cell at one pitch, the OUT riser between the second
-# and the third. In each gate, left to right: the enable inverter, then the
+# Four copies of one gate cell at one pitch, and the OUT riser left of the
+# first. In each gate, left to right: the enable inverter, then the
 # transmission gate, nfets over the VSS strap and pfets under the VDD strap.
 # OUT runs on met2 along the p-tap strip, under the nfets.
-WIDTH        = 16.75
+#
+# Every EN line has an OUT line of the same length 1.95 um to its left: the
+# previous gate's, or for the first gate the riser, which stands where a
+# gate before it would have its own. The four gates then kick MUXOUT alike
+# when their enables fall. A riser between the middle gates gave EN2 three
+# times the others' coupling to OUT.
+WIDTH        = 18.7
 HEIGHT       = 9.1
 STRAP        = 1.2
 TAP_WIDTH    = 0.5
@@ -26,7 +32,7 @@ TAP_INSET    = 1.0            # tap strips from the left and right edges
 WELL_INSET   = 0.8
 
 # gate cell, x from its origin
-GATE_X       = 0.5
+GATE_X       = 2.45
 PITCH        = 4.0
 INVERTER_X   = 0.6            # diffusion left edges
 SWITCH_X     = 2.0
@@ -47,7 +53,6 @@ LINE         = 0.32           # IN and EN lines, one via1 column wide
 OUT_LINE     = 0.52           # covers both OUT drain columns
 BUS_Y        = 1.5
 BUS          = 0.5
-RISER        = 0.5
 STRAP_VIA    = 0.8            # two via1 cuts on a 0.32 um strap
 
 
@@ -121,7 +126,7 @@ def draw_gate(layout):
     for column in (xmn["sd"][1], xmp["sd"][1]):
         column_via(cell, column)
     out_x = (xmn["sd"][1].left + xmp["sd"][1].right) / 2
-    vline(cell, MET2, out_x, BUS_Y - BUS / 2, xmp["sd"][1].center().y + STRAP_VIA / 2, OUT_LINE)
+    vline(cell, MET2, out_x, BUS_Y - BUS / 2, HEIGHT, OUT_LINE)
     return cell, {"EN": EN_X, "IN": in_x, "OUT": out_x}
 
 
@@ -152,12 +157,12 @@ def draw(layout):
             ports[f"{name}{index}"] = (MET2, rect(top, MET2, centre - LINE / 2, HEIGHT - 1.0,
                                                   centre + LINE / 2, HEIGHT))
 
-    # OUT bus and its riser between the middle gates
-    first, last = origins[0] + lines["OUT"], origins[-1] + lines["OUT"]
-    rect(top, MET2, first - OUT_LINE / 2, BUS_Y - BUS / 2, last + OUT_LINE / 2, BUS_Y + BUS / 2)
-    riser_x = (origins[1] + lines["OUT"] + origins[2] + lines["EN"]) / 2
-    vline(top, MET2, riser_x, BUS_Y - BUS / 2, HEIGHT, RISER)
-    ports["OUT"] = (MET2, db.DBox(riser_x - RISER / 2, HEIGHT - 1.0, riser_x + RISER / 2, HEIGHT))
+    # OUT bus and its riser, one pitch left of the first gate's OUT line
+    riser_x = origins[0] + lines["OUT"] - PITCH
+    last = origins[-1] + lines["OUT"]
+    rect(top, MET2, riser_x - OUT_LINE / 2, BUS_Y - BUS / 2, last + OUT_LINE / 2, BUS_Y + BUS / 2)
+    vline(top, MET2, riser_x, BUS_Y - BUS / 2, HEIGHT, OUT_LINE)
+    ports["OUT"] = (MET2, db.DBox(riser_x - OUT_LINE / 2, HEIGHT - 1.0, riser_x + OUT_LINE / 2, HEIGHT))
 
     frame = top.dbbox()
     if frame != db.DBox(0, 0, WIDTH, HEIGHT):
@@ -165,14 +170,5 @@ def draw(layout):
     return top, ports
 
 
-def pins(cell, ports):
-    for name, (layer, shape) in ports.items():
-        label(cell, layer, name, shape.center().x, shape.center().y)
-
-
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, ports = draw(layout)
-    pins(cell, ports)
-    layout.write(sys.argv[1] if len(sys.argv) > 1 else "mux4.gds")
+    main(draw, "mux4")

@@ -7,8 +7,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (isolated_pwell, join_gates, label, mim, mos, rect,  # noqa: E402
-                     res_high_po, tap, via, via_at)
+from devices import (hline, isolated_pwell, join_gates, main, mim, mos, rect,  # noqa: E402
+                     res_high_po, tap, via, via_at, vline)
 from layers import LI, MET1, MET2, MET3, MET4, NWELL  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -92,12 +92,6 @@ INP_X        = 128.7
 INN_X        = 100.0
 
 
-def hline(cell, layer, x1, x2, y, width=TRACK):
-    return rect(cell, layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
-
-
-def vline(cell, layer, x, y1, y2, width=TRACK):
-    return rect(cell, layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
 
 
 def pin(cell, x, y, edge):
@@ -321,14 +315,5 @@ def draw(layout):
     return cell, ports
 
 
-def pins(cell, ports):
-    for name, (layer, shape) in ports.items():
-        label(cell, layer, name, shape.center().x, shape.center().y)
-
-
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, ports = draw(layout)
-    pins(cell, ports)
-    layout.write(sys.argv[1] if len(sys.argv) > 1 else "ota.gds")
+    main(draw, "ota")

@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import label, mim, mos, rect, res_high_po, tap, via  # noqa: E402
+from devices import (hline, main, mim, mos, rect, res_high_po, tap, via, vline)  # noqa: E402
 from layers import LI, LVTN, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -88,12 +88,6 @@ OUT_WIDTH    = 1.0
 PIN_LENGTH   = 1.0
 
 
-def hline(cell, layer, x1, x2, y, width=TRACK):
-    return rect(cell, layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
-
-
-def vline(cell, layer, x, y1, y2, width=TRACK):
-    return rect(cell, layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
 
 
 def pad(cell, bottom, top, x, y, side=VIA_PAD):
@@ -358,16 +352,5 @@ def draw(layout):
     return cell, ports
 
 
-def pins(cell, ports):
-    for name, (layer, shape) in ports.items():
-        label(cell, layer, name, shape.center().x, shape.center().y)
-
-
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: outbuf.py OUT.gds")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, ports = draw(layout)
-    pins(cell, ports)
-    layout.write(sys.argv[1])
+    main(draw, "outbuf")

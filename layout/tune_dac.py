@@ -9,7 +9,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import (GATE_PAD_GAP, LICON_SIZE, LICON_SPACE, POLY_ENDCAP,  # noqa: E402
                      RES_HEAD, RES_NPC, RES_PSDM, RES_RPM, RES_SLOT, box, centres, cuts, grown,
-                     join_gates, label, licons, mos, rect, res_high_po, tap, via)
+                     join_gates, licons, main, mos, rect, res_high_po, tap, via)
 from layers import (DIFF, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY,  # noqa: E402
                     PSDM, RPM, TAP)
 
@@ -356,16 +356,5 @@ def draw(layout):
     return cell, ports
 
 
-def pins(cell, ports):
-    for name, (layer, shape) in ports.items():
-        label(cell, layer, name, shape.center().x, shape.center().y)
-
-
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: tune_dac.py OUT.gds")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, ports = draw(layout)
-    pins(cell, ports)
-    layout.write(sys.argv[1])
+    main(draw, "tune_dac")

@@ -24,11 +24,14 @@ SPAN_HZ = (12.0, 200.0)
 SAMPLE_DELAY_S = 4.51e-6
 
 # Levels of the multiplexer transients. The fit reads steps across 0.25 to
-# 0.95 V and a second set from the channel's rail at 1.33 V to mid-scale,
-# and the model is judged on levels inside that range that the fit never
-# reads.
-MUX_FIT_LEVELS = ((0.45, 0.95, 0.25, 0.70), (1.33, 0.55, 1.20, 0.40))
-MUX_COMPARE_LEVELS = (0.30, 1.10, 0.35, 0.60)
+# 0.95 V and a second set that starts on the channel's high rail at the
+# corner (RAIL) and falls to mid-scale, and the model is judged on levels
+# inside that range that the fit never reads. Rising steps end at 0.95 V,
+# the top of the range that the buffer is specified for: above it, rising
+# steps at slow_cold settle with a tail that the model does not follow.
+RAIL = "rail"
+MUX_FIT_LEVELS = ((0.45, 0.95, 0.25, 0.70), (RAIL, 0.55, 0.95, 0.40))
+MUX_COMPARE_LEVELS = (0.30, 0.90, 0.35, 0.60)
 
 # Tones of the crosstalk run, as in the system bench and at its code. The
 # stack's rectification lifts each channel's DC with the high-pass's time
@@ -117,7 +120,8 @@ def channel_source(text):
 def mux_transient(folder, corner, levels):
     """mux4 and outbuf transient at the given channel levels, as
     (time, out, muxout, meta)."""
-    run_deck(folder, "benches/model/mux.sp", {**corner, **{f"level{k}": v for k, v in enumerate(levels)}})
+    run_deck(folder, "benches/model/mux.sp",
+             {**corner, **{f"level{k}": f"{v:.6g}" for k, v in enumerate(levels)}})
     meta = mux_fit.read_meta(folder / "mux.meta")
     time, out, muxout = mux_fit.read_transient(folder / "mux.data", meta["tstop"])
     return time, out, muxout, meta
@@ -210,7 +214,9 @@ def main():
     rails = read_table(folder / "band" / "rails.data", names=["rail_high", "rail_low"], min_rows=1)
 
     # multiplexer and buffer
-    mux_runs = [mux_transient(folder / f"mux_fit{index}", corner, levels)
+    rail = float(rails["rail_high"][0])
+    mux_runs = [mux_transient(folder / f"mux_fit{index}", corner,
+                              [rail if level == RAIL else level for level in levels])
                 for index, levels in enumerate(MUX_FIT_LEVELS)]
     mux = mux_fit.fit_transients(mux_runs)
     mux_compare = mux_transient(folder / "mux_compare", corner, MUX_COMPARE_LEVELS)

@@ -142,24 +142,29 @@ def fit_windows(time, meta):
 
 
 def fit_settling(runs, hold):
-    """Delay, rising and falling time constants and slew rates by least
-    squares on OUT of every run, each a (time, out, meta) triple."""
+    """Rising delay, time constants, slew rates and the held charge's
+    coefficients by least squares on OUT of every run, each a
+    (time, out, meta) triple, from the held charge's fit through the dead
+    phases. The held level is fitted again with the rest, because it is
+    where each slot's settling starts."""
     kept = [(time[fit_windows(time, meta)], out[fit_windows(time, meta)], meta) for time, out, meta in runs]
     if sum(time.size for time, _, _ in kept) < 100:
         raise MeasurementError("the transients hold fewer than 100 samples in the fitted windows")
     step = max(abs(b - a) for _, _, meta in runs for a, b in zip(levels(meta), levels(meta)[1:]))
-    start = np.array([50e-9, 100e-9, 100e-9, step / 1e-6, step / 1e-6])
-    scale = np.array([10e-9, 100e-9, 100e-9, 1e5, 1e5])
+    start = np.array([50e-9, 100e-9, 100e-9, step / 1e-6, step / 1e-6] + [hold[name] for name in HOLD])
+    scale = np.array([10e-9, 100e-9, 100e-9, 1e5, 1e5] + [0.01, 0.05, 0.05, 0.05][:len(HOLD)])
+    lower = [0.0, 1e-9, 1e-9, 1e3, 1e3] + [-np.inf] * len(HOLD)
+    upper = [500e-9, 10e-6, 10e-6, 1e9, 1e9] + [np.inf] * len(HOLD)
 
-    def residual(parameters):
-        return np.concatenate([(response(parameters, meta, hold, time) - out) * 1e3
+    def residual(values):
+        coefficients = dict(zip(HOLD, values[len(PARAMETERS):]))
+        return np.concatenate([(response(values[:len(PARAMETERS)], meta, coefficients, time) - out) * 1e3
                                for time, out, meta in kept])
 
-    result = least_squares(residual, start, x_scale=scale,
-                           bounds=([0.0, 1e-9, 1e-9, 1e3, 1e3], [500e-9, 10e-6, 10e-6, 1e9, 1e9]))
+    result = least_squares(residual, start, x_scale=scale, bounds=(lower, upper))
     if not result.success:
         raise MeasurementError(f"settling fit did not converge: {result.message}")
-    return dict(zip(PARAMETERS, (float(value) for value in result.x)))
+    return dict(zip(FITTED, (float(value) for value in result.x)))
 
 
 def read_transient(path, stop):
@@ -170,13 +175,10 @@ def read_transient(path, stop):
 
 def fit_transients(runs):
     """Every multiplexer parameter of the fit file, from runs of
-    (time, out, muxout, meta). The held charge is fitted through the dead
-    phases of all of them, so its range is that of all their levels."""
+    (time, out, muxout, meta). The held charge is first fitted through the
+    dead phases of all of them, so its range is that of all their levels."""
     steps = [step for time, _, muxout, meta in runs for step in hold_steps(time, muxout, meta)]
-    hold = fit_hold(steps)
-    parameters = fit_settling([(time, out, meta) for time, out, _, meta in runs], hold)
-    parameters.update(hold)
-    return parameters
+    return fit_settling([(time, out, meta) for time, out, _, meta in runs], fit_hold(steps))
 
 
 # ----------------------------------------------------------------------------

@@ -63,21 +63,50 @@ def read_rows(path):
     return rows
 
 
-def netlist(spec, bench):
-    """What the bench's runs simulated: the extracted channel with the other
-    blocks as schematics, schematics alone, or no analog block."""
+# Rows whose figure judges the model against one part of what its bench
+# simulated.
+MODEL_ROWS = {"model_flc": ("channel",), "model_mux": ("mux4", "outbuf"),
+              "model_mux_sensitivity": ("mux4", "outbuf")}
+
+
+def cell_states(text):
+    """{cell: extracted} from the comment line ahead of each subcircuit."""
+    states = {}
+    for match in re.finditer(r"^\*\s*(\w+)(,\s*(.+))?\n\.subckt\s", text, re.MULTILINE | re.IGNORECASE):
+        states[match.group(1)] = EXTRACTED in (match.group(3) or "")
+    return states
+
+
+def describe(states, cells=None):
+    cells = [cell for cell in (cells or states) if cell in states]
+    drawn = [cell for cell in cells if states[cell]]
+    plain = [cell for cell in cells if not states[cell]]
+    parts = []
+    if drawn:
+        parts.append("extracted " + join(drawn))
+    if plain:
+        parts.append("schematic " + join(plain))
+    return ", ".join(parts)
+
+
+def join(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def netlist(spec, bench, row=None):
+    """What the bench's runs simulated, block by block, or no analog block.
+    A model row names the blocks that its figure compares with."""
     decks = sorted((spec / bench).glob("*/cells.spice")) if bench else []
     if not decks:
         return ""
     texts = [deck.read_text(errors="replace") for deck in decks]
     if not any(".subckt" in text.lower() for text in texts):
         return "no analog block"
-    extracted = [EXTRACTED in text for text in texts]
-    if all(extracted):
-        return "extracted channel"
-    if not any(extracted):
-        return "schematic"
-    raise SystemExit(f"runs of bench {bench} mix extracted and schematic netlists")
+    labels = {describe(cell_states(text), MODEL_ROWS.get(row)) for text in texts}
+    if len(labels) != 1:
+        raise SystemExit(f"runs of bench {bench} simulated different netlists: {sorted(labels)}")
+    label = labels.pop()
+    return f"model against the {label}" if row in MODEL_ROWS else label
 
 
 def table(corners, others, rows, names, benches, style="markdown"):
@@ -131,7 +160,7 @@ def main():
     unknown = [row["about"] for row in rows if row["about"] not in names]
     if unknown:
         sys.exit(f"rows of the run's table that the configuration does not hold: {unknown}")
-    simulated = {name: netlist(spec, bench) for name, bench in benches.items()}
+    simulated = {name: netlist(spec, bench, name) for name, bench in benches.items()}
 
     readme = Path(args.readme)
     text = readme.read_text()

@@ -13,12 +13,12 @@ from measure.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-LIMIT_MV = 8.0
+LIMIT_MV = 6.0
 
 TCLK = 1.041667e-6
 STOP = 1e-6 + 25 * TCLK
 FIT_META = [dict(tclk=TCLK, tfirst=1e-6, tstop=STOP, level0=0.45, level1=0.95, level2=0.25, level3=0.70),
-            dict(tclk=TCLK, tfirst=1e-6, tstop=STOP, level0=1.33, level1=0.55, level2=1.20, level3=0.40)]
+            dict(tclk=TCLK, tfirst=1e-6, tstop=STOP, level0=1.32, level1=0.55, level2=0.95, level3=0.40)]
 KNOWN = {"mux_delay_rise": 40e-9, "mux_tau_rise": 150e-9, "mux_tau_fall": 220e-9,
          "mux_slew_rise": 0.6e6, "mux_slew_fall": 0.65e6, "mux_hold": -0.02, "mux_hold_gain": 0.075,
          "mux_hold_curve": 0.1, "mux_hold_cube": -0.08}
@@ -181,8 +181,8 @@ def test_fit_file_value_is_replaced_once(tmp_path):
 # Model against the transistors' transients
 # ----------------------------------------------------------------------------
 # The transients are the tt runs of the mux4 and outbuf deck that the model
-# bench makes, two at the fit's levels and one at levels that the fit never
-# reads, kept every 10 ns. The model itself (selkie_mux in Icarus) is run on
+# bench makes on the extracted blocks, two at the fit's levels and one at
+# levels that the fit never reads, kept every 10 ns. The model itself (selkie_mux in Icarus) is run on
 # the fit and on the fit with one parameter doubled or halved, which the
 # window figure must catch.
 CASE_NAMES = ["model_mux_fit0_tt", "model_mux_fit1_tt", "model_mux_compare_tt"]

@@ -47,10 +47,12 @@ The crossings are the following.
      - high
      - fast devices with large Cf and Cm
 
-The benches are ac and tune (channel and tune generator), offset, loop_channel
-and loop_buffer, each at every crossing. The system bench is no single
-block's and is run once, at fast_hot_low. ``make crossings`` runs them all
-with ``signoff run runs/crossings.toml --only spec -j 1``. That configuration
+The benches are ac and tune (channel, tune generator and bias), offset,
+loop_channel, loop_buffer and buffer_step (the buffer's rising step), each
+at every crossing. The system bench is no single block's and is run once,
+at fast_hot_low. ``make crossings`` runs them all with
+``signoff run runs/crossings.toml --only spec -j 1``, and
+``make crossings CROSSINGS_JOBS=3`` three at a time. That configuration
 includes no locked limits, so its lock check cannot pass and is left out,
 and the verdict is SIGNOFF PARTIAL by design.
 
@@ -58,11 +60,10 @@ and the verdict is SIGNOFF PARTIAL by design.
 =========
 
 Every figure below comes from configuration runs/crossings.toml, from the
-bench named in its row, at the crossing of its column. The channel is
-simulated from its extracted layout (Magic, capacitance only) in every bench
-that holds it, and tune_dac, bias, mux4 and outbuf from their schematics,
-so loop_buffer is a schematic figure and every other row an extracted-channel
-figure. The system bench runs the sequencer in d_cosim. Gain, upper cutoff,
+bench named in its row, at the crossing of its column. Every block is
+simulated from its extracted layout (Magic, capacitance only), so every row
+is a figure of the extracted blocks, with the wires between blocks at the
+top level still estimated. The system bench runs the sequencer in d_cosim. Gain, upper cutoff,
 offset and the channel's phase margin are at the tune code nearest 10 Hz,
 which each bench finds itself. Limits are the specification's, except tail
 headroom, which is the project's own.

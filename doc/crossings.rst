@@ -70,8 +70,9 @@ headroom, which is the project's own.
 
 The results of the crossings run of this revision (``signoff run
 runs/crossings.toml --only spec -j 3``, the command of ``make crossings``
-on three cores) are listed in the table below. Its spec check passed 10 of
-10 items in 8 min 54 s, with other simulations sharing the machine.
+with three benches at a time) are listed in the table below. Its spec check
+passed 11 of 11 items in 8 min 43 s, with a model bench sharing the
+machine at first.
 
 .. list-table::
    :header-rows: 1
@@ -114,23 +115,23 @@ on three cores) are listed in the table below. Its spec check passed 10 of
    * - Lowest f_lc over the codes
      - tune
      - at most 12 Hz
-     - 0.578 Hz
-     - 0.157 Hz
-     - 0.721 Hz
+     - 0.577 Hz
+     - 0.158 Hz
+     - 0.720 Hz
 
    * - Highest f_lc over the codes
      - tune
      - at least 200 Hz
      - 412.3 Hz
      - 387.6 Hz
-     - 444.1 Hz
+     - 444.0 Hz
 
    * - Largest step between adjacent codes
      - tune
      - at most 1.6
      - 1.531
      - 1.474
-     - 1.462
+     - 1.463
 
    * - Output offset, untrimmed
      - offset
@@ -149,9 +150,16 @@ on three cores) are listed in the table below. Its spec check passed 10 of
    * - Phase margin, output buffer
      - loop_buffer
      - at least 60 deg
-     - 79.3 deg
-     - 80.3 deg
-     - 86.3 deg
+     - 81.8 deg
+     - 82.8 deg
+     - 88.3 deg
+
+   * - Overshoot of the buffer's rising step
+     - buffer_step
+     - at most 2 mV
+     - 0.051 mV
+     - 0.042 mV
+     - 0.002 mV
 
    * - Chain gain, channels 0 to 3
      - system
@@ -163,7 +171,7 @@ on three cores) are listed in the table below. Its spec check passed 10 of
    * - Crosstalk, worst pair
      - system
      - at most 1 %
-     - 0.091 %
+     - 0.106 %
      - not run
      - not run
 
@@ -195,7 +203,9 @@ The smallest margins are these:
 - The tail headroom at slow_fast_passives is 0.218 V, the same as at the
   locked slow_cold corner within 0.1 mV. It is set by the slow, cold pfet
   thresholds at 1.62 V, not by the passives.
-- The buffer's phase margin at fast_hot_low is 79.3 deg.
+- The buffer's phase margin at fast_hot_low is 81.8 deg on the drawn
+  buffer, whose compensation capacitor grew from 45 um to 48 um a side;
+  the schematic buffer of the previous revision gave 79.3 deg there.
 
 The codes whose output DC lies outside 0.45 to 0.85 V at the two hot
 crossings are left out of the tune figures, because the stack cannot carry

@@ -263,7 +263,9 @@ case, its severity, the fix and what covers it. No limit was eased.
      - Two cuts or more on every connection of those nets. The layout fault
        removes the whole cut array of one connection.
      - The cut count from the GDS by layout/cut_report.py (run by make
-       layout), and the layout_open_via fault, which fails lvs.
+       layout and CI), on the channel's SUM and OUT and, for the drawn
+       periphery, on VTUNE, VBP, VBN and the outputs of mux4 and outbuf,
+       and the layout_open_via fault, which fails lvs.
    * - R24
      - The channel was 37 848 um2 against its 30 000 um2 budget, mostly for
        its outer ring of full dummy units.
@@ -317,7 +319,9 @@ case, its severity, the fix and what covers it. No limit was eased.
      - high
      - The shield is a plain VSS metal plate, and the query checks
        straddling as the rule states, with a test of both cases.
-     - tests/test_capm_check.py and the capm query on the drawn channel.
+     - tests/test_capm_check.py and the capm query on every drawn block
+       (make layout and CI): no shape straddles or lies under any capm of
+       the channel, the buffer or the bias block.
    * - P3
      - At the sample point the buffer's residual is e^-22 of the step, so a
        comparison there cannot see a doubled time constant.
@@ -367,22 +371,31 @@ what covers it. No limit was eased.
      - high
      - The row is now the worst RMS difference over 0.1 to 2 us after each
        enable rises and over each dead phase, on three transients, with a
-       limit of 8 mV. A second row prints the least figure with any one
-       fitted parameter doubled or halved and must exceed the same 8 mV.
-     - model_mux and model_mux_sensitivity at every corner in
-       signoff/selkie.toml, and tests/test_model_mux.py, which runs the
-       model in Icarus with each of the nine fitted parameters doubled and
-       halved against the tt transients.
+       limit of 6 mV. A second row prints the least figure with any one
+       fitted parameter doubled or halved and must exceed the same 6 mV.
+       Every parameter is fitted at once by least squares on OUT.
+     - model_mux at every corner in signoff/selkie.toml, met.
+       model_mux_sensitivity at every corner, met at tt and fast_hot and
+       missed at slow_cold (3.68 mV), where the cubic term and the rising
+       delay fit too small to be seen; it stands in the open items, with
+       its attempts in the document Design failures, section 10.7.
+       tests/test_model_mux.py runs the model in Icarus with each of the
+       nine fitted parameters doubled and halved against the tt
+       transients, and every one fails the limit there.
    * - R29
      - The model was fitted and judged on the same steps between 0.45 and
        0.85 V, and was 43 mV off on steps between 0.30 and 1.10 V.
      - high
-     - The fit reads two transients, one over 0.25 to 0.95 V and one from
-       the channel's rail at 1.33 V to mid-scale and back up to 1.20 V, and
+     - The fit reads two transients, one over 0.25 to 0.95 V and one that
+       starts on the channel's high rail at the corner (1.32 V at tt,
+       1.10 V at slow_cold, 1.55 V at fast_hot) and falls to mid-scale, and
        the comparison adds a third at levels that the fit never reads
-       (0.30, 1.10, 0.35 and 0.60 V). Rising steps now have a delay of
+       (0.30, 0.90, 0.35 and 0.60 V). Rising steps now have a delay of
        their own, and the held charge is a cubic in the level about 0.6 V,
-       which holds over 0.25 to 1.33 V, as the datasheet states.
+       fitted from 0.25 V to the rail. Rising steps end at 0.95 V, the top
+       of the buffer's range: above it the buffer settles slowly at
+       slow_cold, which the model does not follow, as the datasheet
+       states.
      - model_mux at every corner, and the model tests on the three tt
        transients.
    * - R30

@@ -53,7 +53,7 @@ def plot_gain(run, out):
     if not codes:
         raise MeasurementError(f"{folder}: none of codes {GAIN_CODES} has its output DC in range")
 
-    figure, axes = new_axes("Gain, tt, extracted channel", "frequency (Hz)", "gain (dB)")
+    figure, axes = new_axes("Gain, tt, extracted blocks", "frequency (Hz)", "gain (dB)")
     for code in codes:
         freq, real, imag = read_ac(folder / f"ac_{code}.data")
         flc = results[code].flc_hz
@@ -66,7 +66,7 @@ def plot_gain(run, out):
 
 
 def plot_tune(run, out):
-    figure, axes = new_axes("Tuning, extracted channel", "tune code", "f_lc (Hz)")
+    figure, axes = new_axes("Tuning, extracted blocks", "tune code", "f_lc (Hz)")
     for corner in TUNE_CORNERS:
         kept = [result for result in load_sweep(run / "spec/tune" / corner) if not result.left_out]
         axes.semilogy([result.code for result in kept], [result.flc_hz for result in kept],
@@ -96,7 +96,7 @@ def plot_noise(run, out):
     _, data = read_columns(folder / "noise.data", names=["frequency", "inoise_spectrum"], min_rows=10)
     code = band_code(folder)
 
-    figure, axes = new_axes(f"Input noise, tt, extracted channel, code {code}",
+    figure, axes = new_axes(f"Input noise, tt, extracted blocks, code {code}",
                             "frequency (Hz)", "input noise (nV/\u221aHz)")
     axes.loglog(data[:, 0], data[:, 1] * 1e9)
     axes.set_xlim(10, 1e5)
@@ -127,7 +127,7 @@ def plot_frame(run, out):
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE_IN, sharex=True,
                                          gridspec_kw={"height_ratios": [3, 1]})
-    top.set_title("Multiplexed output, tt, transistor level, extracted channel", fontsize=10)
+    top.set_title("Multiplexed output, tt, transistor level, extracted blocks", fontsize=10)
     top.plot(t_us, vout[shown], linewidth=1)
 
     # sample instants, two thirds into each slot

@@ -127,7 +127,7 @@ The figures come with these conditions.
   amplifier's own noise. With it noisy the noise bench prints 5.94, 6.06
   and 5.98 uVrms at tt, slow_cold and fast_hot (noise.vin_electrode_uvrms
   of the same run).
-- The extracted channel that both runs simulated
+- The extracted channel that the runs simulated
   (build/signoff/selkie/netlists/channel.spice) holds 170 cap_mim_m3_1
   devices, each its own device: the 100 units of Cin and the one of Cf, 68
   dummies (20 full units and 48 narrow strip units) with both plates on

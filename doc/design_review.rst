@@ -352,8 +352,9 @@ parts: circuits and benches with the run's operating points and waveforms,
 the layout from its GDS with Magic's antenna check and abutment trials, and
 the model, logic and documents against the run's values. The plan for the
 modes and the macro was then read for faults (P14 here, the rest with the
-modes). Each finding below has its failing case, its severity, the fix and
-what covers it. No limit was eased.
+modes, P6 to P13, which the modes will carry). Each finding below has its
+failing case, its severity, the fix and what covers it. No limit was
+eased.
 
 .. list-table::
    :header-rows: 1
@@ -454,6 +455,71 @@ what covers it. No limit was eased.
      - A hand run from the root of the offset deck of a sign-off run at
        fast_hot gave code 9 and 13.2644 mV, the sign-off's figures; without
        the .spiceinit it gave code 10 and 9.747 mV.
+   * - P6
+     - Fast settle by pulling VTUNE to VDD puts the stack's resistance
+       with Cin inside the channel loop: -28 degrees of margin at tt and
+       a 60 kHz limit cycle.
+     - high
+     - Both modes use one reset switch per channel from SUM to OUT, with
+       the follower's sink boosted while it is closed.
+     - Not built yet: the fast-settle and power-down modes come after
+       the periphery.
+   * - P7
+     - VTUNE returns within microseconds, not 0.1 ms, and the stacks'
+       channel charge lands on SUM at release.
+     - high
+     - Fast settle no longer moves VTUNE, and a row judges the release
+       with no step.
+     - Not built yet: the fast-settle and power-down modes come after
+       the periphery.
+   * - P8
+     - Waking from power-down kicks SUM and drives the stack in its easy
+       direction, which rails OUT for seconds.
+     - high
+     - A powered-down channel keeps its reset closed and OUT at VREF, and
+       the sequencer holds the reset for a count of clocks after PD
+       falls.
+     - Not built yet: the fast-settle and power-down modes come after
+       the periphery.
+   * - P9
+     - Bias gates isolated at the rails share their charge back onto VBP
+       and VBN and disturb the neighbours by 115 to 128 mV.
+     - high
+     - Power-down opens series switches in the current paths and leaves
+       every gate on the shared lines.
+     - Not built yet: the fast-settle and power-down modes come after
+       the periphery.
+   * - P10
+     - The top schematic's estimated wire loads would fail the macro's
+       LVS, and a macro configuration in series would break the CI time.
+     - medium
+     - The estimates move to a bench-side file, and the macro's system
+       run is timed before CI takes it.
+     - Not built yet: the fast-settle and power-down modes come after
+       the periphery.
+   * - P11
+     - With the reset closed the OTA as it stands is unstable at unity
+       feedback (-27 to -98 degrees).
+     - high
+     - The second stage doubled for good, a second Cm switched in and the
+       follower boosted with the reset.
+     - Not built yet: the fast-settle and power-down modes come after
+       the periphery.
+   * - P12
+     - The release rails the output unless the loop is fixed, and ending
+       the boost at once kicks OUT by about 200 mV.
+     - high
+     - The boost ramps down after the reset opens.
+     - Not built yet: the fast-settle and power-down modes come after
+       the periphery.
+   * - P13
+     - The reset switch's junction at SUM takes the whole leakage budget
+       unless it sits at zero bias.
+     - high
+     - An nfet in its own p-well on VREF inside a deep n-well, with two
+       fingers sharing SUM.
+     - Not built yet: the fast-settle and power-down modes come after
+       the periphery.
    * - P14
      - A loop bench that reads the last unity crossing reads -151 degrees
        for a loop whose first crossing has 102.

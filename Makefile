@@ -60,9 +60,6 @@ build/layout/%.gds: layout/%.py $(filter-out $(BLOCKS:%=layout/%.py),$(wildcard 
 	mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) layout/$*.py $@
 
-# The channel is drawn from its OTA and capacitor array as well.
-build/layout/channel.gds: layout/ota.py layout/capacitors.py
-
 # doc/*_layout.png are generated, and committed with their generator
 layout-png: $(LAYOUT_GDS)
 	for block in $(BLOCKS); do \

@@ -547,3 +547,13 @@ windows of 0.1 to 1 us gave no limit between the two either (exploration
 on the same transients in Python). The row stands in the open items with
 its best figure.
 
+10.8 Model fits stopped by a missed row
+---------------------------------------
+
+``make model-fits`` first stopped at slow_cold without writing its fit
+file, because ``signoff sim`` exits non-zero when any row it prints is
+missed, and the model bench's sensitivity row misses there. The fit had been
+written. The model targets (model-fits, step and record) now read the
+bench's own end, its last figure in the command's log, and stop only when
+that is missing.
+

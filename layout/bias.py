@@ -7,8 +7,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (RES_NPC, RES_PSDM, RES_RPM, RES_SLOT, box, grown, hline,  # noqa: E402
-                     main, mim, mos, rect, tap, via, via_at)
+from devices import (RES_NPC, RES_PSDM, RES_RPM, RES_SLOT, box, check_frame, grown,  # noqa: E402
+                     hline, main, mim, mos, rect, tap, via, via_at)
 from layers import (LI, LICON, MET1, MET2, MET3, MET4, NPC, NWELL, POLY,  # noqa: E402
                     POLYRES, PSDM, RPM)
 
@@ -200,9 +200,7 @@ def draw(layout):
     via(cell, MET1, MET3, left, low, right, high)
     rect(cell, MET1, left, low, right, vdd_y)
 
-    frame = cell.dbbox()
-    if frame != db.DBox(0, 0, WIDTH, HEIGHT):
-        raise ValueError(f"bias spills out of its {WIDTH} by {HEIGHT} frame: {frame}")
+    check_frame(cell, WIDTH, HEIGHT)
     return cell, ports
 
 

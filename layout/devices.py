@@ -316,6 +316,14 @@ def vline(cell, layer, x, y1, y2, width=TRACK):
     return rect(cell, layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
 
 
+def check_frame(cell, width, height):
+    """Stops when anything drawn lies outside the cell's planned frame,
+    whose bounding box is the block's area."""
+    frame = cell.dbbox()
+    if frame != db.DBox(0, 0, width, height):
+        raise ValueError(f"{cell.name} spills out of its {width} by {height} frame: {frame}")
+
+
 def pins(cell, ports):
     for name, (layer, shape) in ports.items():
         label(cell, layer, name, shape.center().x, shape.center().y)

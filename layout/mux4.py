@@ -7,8 +7,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (LICON_SIZE, cuts, licons, main, mos, rect, tap, via,  # noqa: E402
-                     via_at)
+from devices import (LICON_SIZE, check_frame, cuts, licons, main, mos, rect, tap,  # noqa: E402
+                     via, via_at)
 from layers import LI, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -164,9 +164,7 @@ def draw(layout):
     vline(top, MET2, riser_x, BUS_Y - BUS / 2, HEIGHT, OUT_LINE)
     ports["OUT"] = (MET2, db.DBox(riser_x - OUT_LINE / 2, HEIGHT - 1.0, riser_x + OUT_LINE / 2, HEIGHT))
 
-    frame = top.dbbox()
-    if frame != db.DBox(0, 0, WIDTH, HEIGHT):
-        raise ValueError(f"mux4 spills out of its {WIDTH} by {HEIGHT} frame: {frame}")
+    check_frame(top, WIDTH, HEIGHT)
     return top, ports
 
 

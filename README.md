@@ -260,7 +260,8 @@ bit inverters at their left ends, the replica drawn as one device of the
 pseudo-resistor (w 1 um, l 2 um, its gate across a 1 um high diffusion, as
 in the channel's stack), and the row of 20 feed pfets in one n-well. VTUNE
 runs about 9 um at the right-hand end of the cell, more than 40 um from
-the TUNE lines.
+the TUNE lines, and only static nets lie beside it (1.05 fF to VSS at most,
+`signoff extract signoff/periphery.toml tune_dac`).
 
 ![Drawn tune generator](doc/tune_dac_layout.png)
 
@@ -287,7 +288,7 @@ inverter) four times at a 4 um pitch, with OUT on a met2 bus under the
 nfets. Each gate's OUT line runs to the top edge and the riser stands one
 pitch left of the first gate, so every enable line has an OUT line of the
 same length 1.95 um beside it, and the four enables couple alike to OUT
-(0.198 fF each, extracted).
+(0.198 fF each, `signoff extract signoff/periphery.toml mux4`).
 
 ![Drawn bias](doc/bias_layout.png)
 

@@ -12,7 +12,7 @@ COSIM_LIB = $(COSIM_DIR)/selkie_seq_cosim.so
 BLOCKS     = channel tune_dac bias mux4 outbuf
 LAYOUT_GDS = $(BLOCKS:%=build/layout/%.gds)
 
-.PHONY: all cosim layout layout-png test lint signoff system sim crossings step record model-fits clean
+.PHONY: all cosim layout abut layout-png test lint signoff system sim crossings step record model-fits clean
 
 all: cosim layout
 
@@ -101,9 +101,17 @@ model_run = rm -rf build/signoff/model.$(1); \
     grep -q '^crosstalk_pct = ' build/signoff/model.$(1)/spec/model/$(1)/command.log \
         || { echo "the model bench did not finish at $(1)"; exit 1; }
 
+# The channel beside itself and beside its mirror image, as four stand in
+# the macro's row, through signoff's DRC alone.
+abut: layout
+	$(KLAYOUT_PYTHON) layout/abut.py build/layout/channel.gds build/layout
+	$(SIGNOFF) run runs/abut_pair.toml --only drc
+	$(SIGNOFF) run runs/abut_mirror.toml --only drc
+
 # Recovery from a falling 300 mV electrode step, outside CI, on the
-# transistors and then on the model fitted at the same corner and code. Each
-# run keeps its own folder, because a run empties the folder it writes.
+# transistors and then on the model fitted at the same corner and code, and
+# then with fast settle on the channel alone. Each run keeps its own folder,
+# because a run empties the folder it writes.
 STEP_CORNERS = tt slow_cold
 
 step: cosim layout
@@ -114,6 +122,11 @@ step: cosim layout
 	    echo "model at $$corner, code $$code"; \
 	    $(PYTHON) -m measure.model_step --code $$code --out build/step/$$corner \
 	        --fit build/signoff/model.$$corner/spec/model/$$corner/selkie_fit.txt || exit 1; \
+	    $(SIGNOFF) sim signoff/channel.toml fs_step --corner $$corner \
+	        --out build/signoff/fs_step.$$corner || exit 1; \
+	    echo "fast settle at $$corner"; \
+	    SIGNOFF_DIR=build/signoff/fs_step.$$corner/spec/fs_step/$$corner \
+	        $(PYTHON) -m measure.fs_step_report || exit 1; \
 	done
 
 # Two seconds of spikes on a drifting 300 mV baseline through the model of

@@ -9,6 +9,12 @@
 Vsrc src 0 dc 0 ac 1
 .include benches/channel_fixture.spice
 
+* operating point check at every fourth code and the last
+.control
+set op_check_codes = ( 0 4 8 12 16 20 24 28 31 )
+.endc
+.include benches/op_check.spice
+
 .control
 set num_threads=1
 set wr_singlescale

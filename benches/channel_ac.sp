@@ -32,8 +32,11 @@ Rtune   vtunes  vtune  1meg
 * ----------------------------------------------------------------------------
 Vsrc    src     0      dc 0 ac 1
 .include benches/electrode_fixture.spice
+.include cells/channel_wells.spice
 
-Xch     vdd 0 in out vref vtune vbp vbn channel
+Vfs     fs      0      0
+Xch     vdd 0 in out vref vtune vbp vbn fs channel
+Xwells  vdd 0 out vref channel_wells
 
 * switched-on mux input into the bus
 XMN     bus     vdd    out    0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -78,11 +81,19 @@ while k < steps
   end
   let k = k + 1
 end
-
-* full response at the chosen voltage
 if best gt 0
   alterparam vtune_set = $&best
   reset
+end
+set op_check_nodes = ( out xch.xota.second )
+.endc
+
+* operating point check at the chosen voltage
+.include benches/op_check.spice
+
+.control
+* full response at the chosen voltage
+if best gt 0
   op
   echo "vtune vout" > dc.data
   echo "$&v(vtune) $&v(out)" >> dc.data

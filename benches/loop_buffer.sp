@@ -9,6 +9,7 @@
 .param code=8
 
 .include benches/drive_fixture.spice
+.include cells/channel_wells.spice
 
 * ----------------------------------------------------------------------------
 * Channels, tune and bias
@@ -28,10 +29,15 @@ Rll0     el0     in0      100meg
 Rll1     el1     in1      100meg
 Rll2     el2     in2      100meg
 Rll3     el3     in3      100meg
-Xch0     vdd 0 in0 ch0 vref vtune vbp vbn channel
-Xch1     vdd 0 in1 ch1 vref vtune vbp vbn channel
-Xch2     vdd 0 in2 ch2 vref vtune vbp vbn channel
-Xch3     vdd 0 in3 ch3 vref vtune vbp vbn channel
+Vfs      fs      0        0
+Xch0     vdd 0 in0 ch0 vref vtune vbp vbn fs channel
+Xch1     vdd 0 in1 ch1 vref vtune vbp vbn fs channel
+Xch2     vdd 0 in2 ch2 vref vtune vbp vbn fs channel
+Xch3     vdd 0 in3 ch3 vref vtune vbp vbn fs channel
+Xwells0  vdd 0 ch0 vref channel_wells
+Xwells1  vdd 0 ch1 vref channel_wells
+Xwells2  vdd 0 ch2 vref channel_wells
+Xwells3  vdd 0 ch3 vref channel_wells
 Xdac     vdd 0 vref tune0 tune1 tune2 tune3 tune4 vbp vtune tune_dac
 Xbias    vdd 0 ibias vbp vbn bias
 
@@ -61,6 +67,13 @@ Rlead    out     0        1meg
 Xcopy    vdd 0 muxout copyout copyout vbp vbn outbuf
 Ccopy    copyout 0        10p
 Rcopyl   copyout 0        1meg
+
+* operating point check on every channel
+.control
+set op_check_nodes = ( ch0 ch1 ch2 ch3
++ xch0.xota.second xch1.xota.second xch2.xota.second xch3.xota.second )
+.endc
+.include benches/op_check.spice
 
 .control
 set num_threads=1

@@ -9,6 +9,7 @@
 Vsrc src 0 dc 0 ac 1
 .include benches/channel_fixture.spice
 .include benches/nearest_10hz.spice
+.include benches/op_check.spice
 
 .control
 set num_threads=1

@@ -14,6 +14,7 @@ Vsrc src 0 dc {vin_dc} ac 1
 + pwl(0 {vin_dc} {tstep} {vin_dc} {tstep+tedge} {vin_dc-vstep})
 .include benches/channel_fixture.spice
 .include benches/nearest_10hz.spice
+.include benches/op_check.spice
 
 .csparam tstep_v={tstep} tstop_v={tstop} tmax_v={tmax} vstep_v={vstep}
 

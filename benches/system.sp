@@ -17,17 +17,23 @@
 .param tmax={tclk/20}
 .param tstart=0.5m tstop=2.5m
 
+* While the operating point check runs, quiet is 1: the tones are off and the
+* sequencer stays in reset, so that only a false operating point can move the
+* channels.
+.param quiet=0
+
 .include cells/selkie.spice
+.include cells/channel_wells.spice
 
 .include benches/drive_fixture.spice
 
 * tones
 * 1 kHz on channels 0 and 2 and 1.5 kHz on 1 and 3, each pair in
 * quadrature, ramped in over 0.5 ms so the high-pass start-up stays small.
-Bs0 src0 0 v = {amp} * min(time/{ramp}, 1) * sin(2*pi*{fa}*time)
-Bs1 src1 0 v = {amp} * min(time/{ramp}, 1) * sin(2*pi*{fb}*time)
-Bs2 src2 0 v = {amp} * min(time/{ramp}, 1) * cos(2*pi*{fa}*time)
-Bs3 src3 0 v = {amp} * min(time/{ramp}, 1) * cos(2*pi*{fb}*time)
+Bs0 src0 0 v = {amp*(1-quiet)} * min(time/{ramp}, 1) * sin(2*pi*{fa}*time)
+Bs1 src1 0 v = {amp*(1-quiet)} * min(time/{ramp}, 1) * sin(2*pi*{fb}*time)
+Bs2 src2 0 v = {amp*(1-quiet)} * min(time/{ramp}, 1) * cos(2*pi*{fa}*time)
+Bs3 src3 0 v = {amp*(1-quiet)} * min(time/{ramp}, 1) * cos(2*pi*{fb}*time)
 
 * electrodes
 Rel0 src0 el0 10k
@@ -45,9 +51,12 @@ Rll3 el3 in3 100meg
 
 * clock and reset, 5 ns edges through 100 Ohm
 Vclk  clks  0 pulse(0 {vdd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})
-Vrst  rsts  0 pwl(0 0 3u 0 3.005u {vdd})
+Vrst  rsts  0 pwl(0 0 {3u+quiet} 0 {3.005u+quiet} {vdd})
 Rclk  clks  clk   100
 Rrst  rsts  rst_n 100
+
+* fast settle off
+Vfs   fs    0     0
 Cclk  clk   0 5f
 Crst  rst_n 0 5f
 
@@ -64,7 +73,13 @@ Csync sync 0 5f
 
 * device under test
 Xip vdd 0 vref ibias in0 in1 in2 in3 tune0 tune1 tune2 tune3 tune4
-+ en0 en1 en2 en3 out selkie
++ en0 en1 en2 en3 fs out selkie
+
+* well junctions of the channels, on their outputs inside the top cell
+Xwells0 vdd 0 xip.ch0 vref channel_wells
+Xwells1 vdd 0 xip.ch1 vref channel_wells
+Xwells2 vdd 0 xip.ch2 vref channel_wells
+Xwells3 vdd 0 xip.ch3 vref channel_wells
 
 * lead
 Clead out 0 10p
@@ -72,6 +87,31 @@ Rlead out 0 1meg
 
 .csparam vdd_v={vdd} vref_v={vref} amp_v={amp} fa_v={fa} fb_v={fb}
 .csparam tstart_v={tstart} tstop_v={tstop} tmax_v={tmax}
+
+* operating point check on every channel, held quiet
+* Magic's netlist names the second-stage node xota_second, and signoff gives
+* a deck's xota.second that name only in a channel placed in the deck itself,
+* not in the four inside selkie, so the names are chosen from an operating
+* point. A name that is not there still fails the check. Unquoted, ngspice
+* splits $?&v(...) at the & and reads 0.
+.control
+alterparam quiet = 1
+reset
+op
+set extracted = "$?&v(xip.xch0.xota_second)"
+if $extracted
+  set op_check_nodes = ( xip.ch0 xip.ch1 xip.ch2 xip.ch3
++ xip.xch0.xota_second xip.xch1.xota_second xip.xch2.xota_second xip.xch3.xota_second )
+else
+  set op_check_nodes = ( xip.ch0 xip.ch1 xip.ch2 xip.ch3
++ xip.xch0.xota.second xip.xch1.xota.second xip.xch2.xota.second xip.xch3.xota.second )
+end
+.endc
+.include benches/op_check.spice
+.control
+alterparam quiet = 0
+reset
+.endc
 
 .control
 set num_threads=1

@@ -8,12 +8,26 @@
 .param vin_pp=0.002 vin_dc=0.3 f0=1k
 
 * The source keeps 300 mV at every code so that the search and the tone
-* see the same electrode offset.
-Vsrc src 0 dc {vin_dc} ac 1 sin({vin_dc} {vin_pp/2} {f0})
+* see the same electrode offset. The tone alone moves OUT by 1.7 mV in its
+* first 10 us at 2 mVpp, so quiet turns it off while the operating point
+* check runs.
+.param quiet=0
+Vsrc src 0 dc {vin_dc} ac 1 sin({vin_dc} {vin_pp/2*(1-quiet)} {f0})
 .include benches/channel_fixture.spice
 .include benches/nearest_10hz.spice
 
 .csparam vin_pp_v={vin_pp} f0_v={f0}
+
+* operating point check with the tone off
+.control
+alterparam quiet = 1
+reset
+.endc
+.include benches/op_check.spice
+.control
+alterparam quiet = 0
+reset
+.endc
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@
 .include cells/ota.spice
 .include cells/pseudores.spice
 
-.subckt channel VDD VSS IN OUT VREF VTUNE VBP VBN
+.subckt channel VDD VSS IN OUT VREF VTUNE VBP VBN FS
 
 * input capacitor
 XCIN SUM IN channel_cin
@@ -14,8 +14,21 @@ XCIN SUM IN channel_cin
 XCF   SUM OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRF   SUM OUT VTUNE VSS pseudores
 
+* reset
+* Two fingers with SUM on their shared middle diffusion. Their p-well is
+* isolated in a deep n-well on VDD and tied to VREF, so the junction at SUM
+* sits within the OTA's offset of zero bias and adds almost no leakage to
+* the stack's budget. With its body on VSS the same switch adds 12 Hz to
+* the cutoff at fast_hot.
+XRS1  OUT FS SUM VREF sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29
+XRS2  SUM FS OUT VREF sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+
+* reset drive
+XIFN  FSB FS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.41 ps=1.41
+XIFP  FSB FS VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * amplifier
-XOTA  VDD VSS VREF SUM OUT VBP VBN ota
+XOTA  VDD VSS VREF SUM OUT VBP VBN FS FSB ota
 .ends channel
 
 * ----------------------------------------------------------------------------

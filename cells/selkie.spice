@@ -2,13 +2,13 @@
 * selkie.spice   top level of the four-channel front end
 * ----------------------------------------------------------------------------
 .subckt selkie VDD VSS VREF IBIAS IN0 IN1 IN2 IN3
-+ TUNE0 TUNE1 TUNE2 TUNE3 TUNE4 EN0 EN1 EN2 EN3 OUT
++ TUNE0 TUNE1 TUNE2 TUNE3 TUNE4 EN0 EN1 EN2 EN3 FS OUT
 
 * channels
-XCH0 VDD VSS IN0 CH0 VREF VTUNE VBP VBN channel
-XCH1 VDD VSS IN1 CH1 VREF VTUNE VBP VBN channel
-XCH2 VDD VSS IN2 CH2 VREF VTUNE VBP VBN channel
-XCH3 VDD VSS IN3 CH3 VREF VTUNE VBP VBN channel
+XCH0 VDD VSS IN0 CH0 VREF VTUNE VBP VBN FS channel
+XCH1 VDD VSS IN1 CH1 VREF VTUNE VBP VBN FS channel
+XCH2 VDD VSS IN2 CH2 VREF VTUNE VBP VBN FS channel
+XCH3 VDD VSS IN3 CH3 VREF VTUNE VBP VBN FS channel
 
 * shared tune and bias
 XDAC  VDD VSS VREF TUNE0 TUNE1 TUNE2 TUNE3 TUNE4 VBP VTUNE tune_dac

@@ -11,7 +11,9 @@ capacitively coupled amplifier: the electrode drives an input capacitor of
 100 cap_mim_m3_1 units into a two-stage Miller OTA, whose feedback is one
 unit in parallel with a pseudo-resistor of two series subthreshold nfets.
 The channel gives 40 dB from its low cutoff to about 10 kHz and blocks the
-electrode's DC offset. A sequencer closes one transmission gate at a time,
+electrode's DC offset. A reset switch across the feedback capacitor,
+closed while the fast-settle pin FS is high, brings a channel back from an
+electrode step within a millisecond (section 9.1). A sequencer closes one transmission gate at a time,
 with a dead phase between slots, and a two-stage unity-gain buffer drives
 the multiplexed channels onto a 10 pF lead at 30 kS/s per channel.
 
@@ -75,6 +77,10 @@ The IP has the following pins. Digital pins swing from VSS to VDD.
      - digital in
      -
      - asynchronous reset, active low, holds every enable low
+   * - FS
+     - digital in
+     - low
+     - fast settle, active high: closes every channel's reset (section 9.1)
    * - OUT
      - analog out
      - 0.45 V to 0.95 V
@@ -670,6 +676,12 @@ The ports of the two modules are listed below. Voltages are in volts.
      - Low holds vout at V_S0. The first model step with rst_n high settles
        the channel at the code then on code (section 8.4).
    * - selkie_channel
+     - fs
+     - input
+     - logic
+     - Fast settle. High holds vout at reset_level. At its fall vout steps
+       to reset_level + reset_residual and then follows the stack.
+   * - selkie_channel
      - vin
      - input
      - real
@@ -808,6 +820,14 @@ number, and on a value outside the range below. The keys are listed below.
      -
      - Shift of the held MUXOUT, h0 + h1 x + h2 x^2 + h3 x^3 with x its
        level less 0.6 V
+   * - reset_level
+     - V
+     - between rail_low and rail_high
+     - OUT while fs is high, VREF plus the channel's offset
+   * - reset_residual
+     - V
+     -
+     - Step of OUT at the fall of fs, from the switch's charge
    * - vtune_00 to vtune_31
      - V
      -
@@ -1048,6 +1068,137 @@ OUT, which lets the output rail sit higher than with its body on VSS
 (1.325 V in place of 1.160 V at tt). The model reads 6 % long at tt and 5 %
 long at slow_cold.
 
+9.1 Fast settle
+---------------
+
+While FS is high, every channel closes a reset switch from SUM to OUT
+across Cf. The OTA then holds SUM and OUT together at VREF plus its own
+offset, and Cf is discharged. The reset loop runs at unity feedback, so
+three parts of the channel serve it. The OTA's second stage carries 2 uA in
+two copies of its 1 uA device for good, a second 54 um by 54 um Cm
+(cap_mim_m3_2, stacked over Cm) is switched in while FS is high, and the
+follower's sink is boosted by about 20 uA. At the fall of FS the switch
+opens at once and the boost fades over about 10 us.
+
+The switch is two 2/0.15 nfet fingers with SUM on their shared middle
+diffusion, in their own p-well on VREF inside a deep n-well on VDD. In
+normal operation SUM sits within the OTA's offset of VREF, so the
+switch's junction at SUM is at about zero bias and adds almost nothing to
+the stack's leakage. With its body on VSS the same switch would add about
+12 Hz to the low cutoff at fast_hot.
+
+The rows of the project's own below run on the extracted channel alone
+(signoff/channel.toml, bias from kit devices, tune voltage nearest 10 Hz in
+9 mV steps), at every corner. A falling 300 mV electrode step is applied,
+FS is high for 100 us from 1 us after it, and OUT 1 ms after the step is
+compared with its level before the step. The same run with no step judges
+the release alone, and with FS held low it shows that the mode is needed.
+Their figures are in the channel table of section 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+   * - fs_recovery, fs_release
+     - within 50 mV (0.5 mV at the input)
+     - OUT 1 ms after the step, from its level before
+   * - fs_recovery_low, fs_recovery_high, fs_release_low, fs_release_high
+     - 0.45 V to 0.95 V
+     - OUT after FS falls, the range that mux4 and outbuf are specified for
+   * - fs_recovery_needs_mode
+     - at least 50 mV
+     - the same step with FS held low
+   * - fs_ripple
+     - at most 1 mV
+     - OUT peak to peak over the last 20 us of the reset
+   * - fs_loop_margin
+     - at least 45 degrees
+     - reset loop margin at the first unity crossing, phase unwrapped, from
+       the electrode and from 0 Ohm
+   * - fs_switch_ron
+     - at most 1 kOhm
+     - on-resistance of the closed reset at VREF
+
+In the CI run OUT stands 17.0 to 24.3 mV above its level 1 ms after the
+step (15.5 to 23.0 mV with no step), from the switch's charge on Cf, and
+that residual then decays through the stack. When FS falls the fading
+boost lifts OUT to 0.76 to 0.78 V for some tens of microseconds. With FS
+held low OUT is still 504 to 942 mV off at 1 ms. The reset loop's margin is
+55.6 to 69.3 degrees from 0 Ohm and 80.9 to 101.3 degrees from the
+electrode. ``make step`` also runs the fast-settle bench at tt and
+slow_cold and reports the time until OUT is back within 50 mV of its level.
+
+.. image:: plot_fast_settle.png
+
+The plot (written from the fs_step runs of the CI run) shows OUT at tt with
+FS high for 100 us and with FS held low.
+
+The on-resistance of the closed switch, with SUM and OUT both at the level
+given and its p-well there too, is listed below (fs_switch bench of the CI
+run, extracted channel). SUM and OUT meet at VREF, 0.6 V, while the reset
+is closed. At slow_cold the nfet passes 1 kOhm above about 0.7 V, where a
+pfet beside it would carry the reset. No pfet was drawn, because the reset
+meets no such level. After an electrode step one end of the switch sits
+low, where the nfet conducts well, and both steps, falling and rising,
+recover (rising step at slow_cold and fast_hot, schematic channel).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 0.3 V
+     - 0.238 kOhm
+     - 0.305 kOhm
+     - 0.210 kOhm
+   * - 0.4 V
+     - 0.263 kOhm
+     - 0.359 kOhm
+     - 0.224 kOhm
+   * - 0.5 V
+     - 0.297 kOhm
+     - 0.447 kOhm
+     - 0.242 kOhm
+   * - 0.6 V
+     - 0.346 kOhm
+     - 0.613 kOhm
+     - 0.265 kOhm
+   * - 0.7 V
+     - 0.425 kOhm
+     - 1.013 kOhm
+     - 0.297 kOhm
+   * - 0.8 V
+     - 0.568 kOhm
+     - 2.432 kOhm
+     - 0.344 kOhm
+   * - 0.9 V
+     - 0.892 kOhm
+     - 10.07 kOhm
+     - 0.416 kOhm
+
+The open switch's leakage is measured on the switch alone, with the drawn
+sizes and kit devices, at fast_hot at 1.62 V and 1.98 V (reset_leakage
+bench of signoff/periphery.toml). With SUM and OUT at VREF it is
+LEAK_MID fA. With SUM 1.5 mV above or below its p-well (the OTA's offset at
+3 sigma) it is LEAK_ABOVE fA and LEAK_BELOW fA, and with OUT at 0.45 V
+LEAK_LOW fA. The same bench runs the tune sweep again on the extracted
+channel, tune generator, bias and mux4 with the switch's p-well held
+1.5 mV either side of SUM, and tune_step reads STEP_ABOVE and STEP_BELOW
+at 1.98 V against its limit of 1.6.
+
+The model gains the input fs (section 8): while it is high the output is
+reset_level, and at its fall the output steps by reset_residual and then
+follows the stack. The model bench fits both from a transient of the
+channel with the chip's tune generator and bias at each corner, and the
+rows model_fs (at most 2 mV) and model_fs_sensitivity (at least 2 mV with
+the residual left out or doubled) compare the model's OUT with the
+transistors' 0.5, 1 and 2 ms after the step. The kick at release is not
+modelled, because it has faded about 150 us after release.
+
 10 Layout
 =========
 
@@ -1086,11 +1237,16 @@ checked.
        (outbuf), where OUT of the buffer has at least 4 (``make layout``
        of the CI run)
 
-The blocks around the channel are drawn for the strip under the macro's
-routing channel. Their signal and bias pins are met2 shapes on the top
-edge, VDD and VSS are met1 straps from the left edge to the right, and every
-other net keeps at least 1 um, its n-well at least 0.64 um and any capm at
-least 1.5 um from the boundary. The areas below are the bounding boxes
+Every block is drawn for the macro's floorplan, in which the four channels
+stand in one row above a routing channel and the other blocks lie in a
+strip under it. Signal and bias pins are met2 shapes on the edge that faces
+the routing channel (the channel's bottom edge, the other blocks' top
+edge), the channel's IN alone lies on its top edge, VDD and VSS are met1
+straps from the left edge to the right, and every other net keeps at least
+1 um, its n-well at least 0.64 um and any capm at least 1.5 um from the
+boundary. ``make abut`` (run by CI) places the channel beside itself and
+beside its mirror image and runs signoff's DRC on each pair, and both
+pass. The areas below are the bounding boxes
 measured by the CI run of signoff/periphery.toml (BLOCK.area_um2), each held
 to its budget by a goal of that configuration.
 
@@ -1102,8 +1258,8 @@ to its budget by a goal of that configuration.
      - Area
      - Budget
    * - channel
-     - 140.65 um by 208.9 um
-     - 29 382 um2
+     - 141.0 um by 209.5 um
+     - 29 540 um2
      - 30 000 um2
    * - tune_dac
      - 98.0 um by 48.3 um
@@ -1133,9 +1289,15 @@ units and 20 corner dummies around it, and a strip of narrow dummy units
 1.2 um wide all around, which gives every Cin unit and Cf the same
 neighbours, straps and plate edges. The OTA below the array has the Miller
 capacitor on the left, a column of the small devices beside it and the
-common-centroid input pair on the right. Nothing lies under any capm. The
-output follower sits in an isolated p-well inside a deep n-well whose
-n-well ring is on VDD, and its p-well tap is on OUT. The pseudo-resistor
+common-centroid input pair on the right. The reset's second Miller
+capacitor, a cap_mim_m3_2 of 54 um by 54 um, is stacked over the first on
+its met4 plate, so it takes no area, and the doubled second stage, the
+follower's boost and the reset's drive sit beside them. Nothing lies under
+any capm. The output follower sits in an isolated p-well inside a deep
+n-well whose n-well ring is on VDD, and its p-well tap is on OUT. The reset
+switch, two fingers with SUM on their shared middle diffusion, sits in the
+band above the pair in an isolated p-well of its own, tapped to VREF, in
+its own deep n-well. The pseudo-resistor
 lies in the band between the OTA and the array, inside a p+ ring on VSS and
 an n-well ring on VDD, under a plain met3 plate on VSS that reaches 5 um
 beyond its diffusion, and its SUM, OUT and VTUNE wires leave on met2 under
@@ -1144,9 +1306,11 @@ the INN pin of the OTA, and OUT runs on the other side of the stack, so no
 SUM wire runs beside an OUT wire. The extracted netlist keeps every MIM
 unit as its own device.
 
-The cell measures 140.65 um by 208.9 um, 29 382 um2 (channel.area_um2 of
+The cell measures 141.0 um by 209.5 um, 29 540 um2 (channel.area_um2 of
 the channel configuration's run, held to at most 30 000 um2 by its goal).
-Its parts, from the script's dimensions, are listed below.
+OUT, VTUNE, VREF, VBP, VBN and FS are met2 pins on the bottom edge, IN is a
+met2 pin on the top edge, and VDD and VSS are met1 straps along the bottom.
+Its parts, measured from the GDS, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1159,15 +1323,12 @@ Its parts, from the script's dimensions, are listed below.
      - 19 207 um2, of which 12 100 um2 is capacitor (100 Cin units, Cf and
        20 corner dummies), 5 216 um2 the 2 um gaps and the two 3.6 um gaps
        beside Cf's row, and 1 891 um2 the dummy strip
-   * - OTA
-     - 140.65 um by 57.0 um
-     - 8 017 um2, about a third of it the 54 um by 54 um Miller capacitor
-   * - stack band
+   * - OTA, with the supply straps
+     - 139.0 um by 58.4 um
+     - 8 118 um2, about a third of it the two stacked Miller capacitors
+   * - band of the stack and the reset
      - 9.7 um high
-     - 1 364 um2, set by the 5 um of plate around the stack's diffusion
-   * - foot
-     - 2.0 um high
-     - 281 um2, the OTA's lower pins and the supply risers
+     - 1 368 um2, set by the 5 um of plate around the stack's diffusion
 
 The width is the OTA's. The ring of 48 full dummy units of the first
 drawing took about 6 900 um2, where the strip takes 1 891 um2.
@@ -1261,7 +1422,7 @@ design targets of the typical corner and were not measured one by one.
    * - Block
      - Budget at tt
    * - four OTAs
-     - 4 x 6 uA from VDD
+     - 4 x 7 uA from VDD (tail 4 uA, second stage 2 uA, follower 1 uA)
    * - output buffer
      - 15 uA from VDD
    * - bias
@@ -1293,7 +1454,8 @@ holds the figures.
 - Every block is drawn and simulated extracted, but the wires between the
   blocks at the top level are still estimates (Cw in cells/selkie.spice),
   because the macro that joins the blocks is not drawn yet. The channel's
-  pins do not yet let four channels abut.
+  abutment is checked by DRC on two channels side by side, not yet in a
+  drawn macro.
 - Start-up is not shown, because no block is self-biased.
 - signoff's DRC runs no antenna and no density rules, and codes no
   capm.10. The project's own checks stand in for capm.10 and antennas on
@@ -1309,3 +1471,10 @@ holds the figures.
   predicts, so the model's step recovery reads 5 % to 6 % long
   (section 9).
 - Power by block is a budget, not a measurement.
+- Fast settle is judged on the extracted channel alone, with an ideal tune
+  voltage at the tap spacing, and not in the system bench. Its release
+  lifts OUT by 150 to 180 mV for some tens of microseconds, which the
+  model leaves out (section 9.1). Power-down is not built yet.
+- The junctions of the two deep n-wells are added beside each channel in
+  every deck (cells/channel_wells.spice), because Magic extracts no well
+  junction. The n-well rings of the deep n-wells are left out of it.

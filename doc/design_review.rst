@@ -352,7 +352,8 @@ parts: circuits and benches with the run's operating points and waveforms,
 the layout from its GDS with Magic's antenna check and abutment trials, and
 the model, logic and documents against the run's values. The plan for the
 modes and the macro was then read for faults (P14 here, the rest with the
-modes, P6 to P13, which the modes will carry). Each finding below has its
+modes, P6 to P13). Fast settle now carries P6, P7 and P11 to P13; P8 to P10
+wait for power-down and the macro. Each finding below has its
 failing case, its severity, the fix and what covers it. No limit was
 eased.
 
@@ -418,16 +419,29 @@ eased.
      - high
      - The four periphery blocks are drawn for the macro's floorplan: pins
        on the top edge, supply straps from edge to edge, inner nets 1 um,
-       n-well 0.64 um and capm 1.5 um from the boundary. The channel's own
-       pins move with its redrawing for the modes.
-     - The periphery's drawings in signoff/periphery.toml. Not built yet
-       for the channel, whose abutment trial comes with that redrawing.
+       n-well 0.64 um and capm 1.5 um from the boundary. The channel was
+       redrawn with the reset: OUT, VTUNE, VREF, VBP, VBN and FS on its
+       bottom edge, IN alone on its top edge, VDD and VSS as met1 straps
+       from edge to edge, and the supply risers on met4.
+     - The drawings in signoff/channel.toml and signoff/periphery.toml. A
+       DRC run (signoff's Magic and KLayout decks) on two channels side by
+       side and on a channel beside its mirror image found no error. The
+       macro's own DRC and LVS come with the macro.
    * - R33
      - The follower's deep n-well junctions are modelled nowhere, and the
        kit's diode gave a false operating point.
      - medium
-     - Comes with the channel's redrawing for the modes.
-     - Not built yet.
+     - Both junctions of the follower's well and both of the reset's are
+       in cells/channel_wells.spice, sized from the GDS, with the kit's
+       pw2dn and ps2dn constants and no series resistance. LVS refuses
+       elements that the layout lacks, so every deck places them beside
+       each channel. Every channel deck runs 10 us from its operating
+       point (benches/op_check.spice) and fails if OUT or the second-stage
+       node moves by more than 1 mV.
+     - tests/test_op_check.py: with the kit's pw2dn from OUT to VDD the
+       schematic channel converges at OUT = 1.93 V and the check fails it
+       (OUT moves 1.83 V in 10 us), and every deck that holds a channel
+       carries the junctions and the check.
    * - R34
      - The buffer's load broke its slew rule at the low-MIM corner, and a
        rising step overshot by 5.1 mV at fast_hot.
@@ -461,17 +475,17 @@ eased.
        a 60 kHz limit cycle.
      - high
      - Both modes use one reset switch per channel from SUM to OUT, with
-       the follower's sink boosted while it is closed.
-     - Not built yet: the fast-settle and power-down modes come after
-       the periphery.
+       the follower's sink boosted while it is closed. Fast settle is
+       built; power-down is not yet.
+     - fs_loop_margin in signoff/channel.toml, at every corner from the
+       electrode and from 0 Ohm.
    * - P7
      - VTUNE returns within microseconds, not 0.1 ms, and the stacks'
        channel charge lands on SUM at release.
      - high
      - Fast settle no longer moves VTUNE, and a row judges the release
        with no step.
-     - Not built yet: the fast-settle and power-down modes come after
-       the periphery.
+     - fs_release in signoff/channel.toml at every corner.
    * - P8
      - Waking from power-down kicks SUM and drives the stack in its easy
        direction, which rails OUT for seconds.
@@ -503,23 +517,31 @@ eased.
      - high
      - The second stage doubled for good, a second Cm switched in and the
        follower boosted with the reset.
-     - Not built yet: the fast-settle and power-down modes come after
-       the periphery.
+     - fs_loop_margin at every corner, every row of the specification in
+       signoff/selkie.toml with the doubled stage, and the planted fault
+       reset_boost_missing (the boost's drain on VSS), which the reset
+       loop's margin catches at fast_hot.
    * - P12
      - The release rails the output unless the loop is fixed, and ending
        the boost at once kicks OUT by about 200 mV.
      - high
-     - The boost ramps down after the reset opens.
-     - Not built yet: the fast-settle and power-down modes come after
-       the periphery.
+     - The boost fades after the reset opens, over about 10 us. That
+       leaves most of the kick (about 170 mV for some tens of
+       microseconds), inside the output range, as the document Design
+       failures, section 11.3 records.
+     - fs_recovery, fs_release and their range rows at every corner.
    * - P13
      - The reset switch's junction at SUM takes the whole leakage budget
        unless it sits at zero bias.
      - high
      - An nfet in its own p-well on VREF inside a deep n-well, with two
-       fingers sharing SUM.
-     - Not built yet: the fast-settle and power-down modes come after
-       the periphery.
+       fingers sharing SUM. The nfet alone carries the reset: SUM and OUT
+       meet at VREF (0.6 V), where it measures 0.61 kOhm at slow_cold, so
+       no pfet was added.
+     - reset_leakage and tune_step with SUM 1.5 mV either side of the
+       switch's p-well in signoff/periphery.toml at fast_hot and both
+       supply limits, and fs_switch_ron with the on-resistance over 0.3 to
+       0.9 V in signoff/channel.toml.
    * - P14
      - A loop bench that reads the last unity crossing reads -151 degrees
        for a loop whose first crossing has 102.

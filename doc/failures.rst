@@ -557,3 +557,91 @@ written. The model targets (model-fits, step and record) now read the
 bench's own end, its last figure in the command's log, and stop only when
 that is missing.
 
+
+11 Fast settle
+==============
+
+11.1 Discharge device with no model bin
+---------------------------------------
+
+The boost gate's discharge was first one nfet of 0.42 by 40 um, and ngspice
+stopped on it at every corner: the kit's continuous model has no bin that
+long at that width. Two of 0.42 by 20 um in series then gave no operating
+point at slow_cold, with the reset open or closed (gmin and source stepping
+both failed, scratch run on the schematic channel). Three of 0.42 by 8 um
+in series converge at every corner.
+
+11.2 Ringing that was the time step
+-----------------------------------
+
+The first fast-settle transient at slow_cold showed 6 mV peak to peak at OUT
+over the last 20 us of the reset, growing slowly, which read as a limit
+cycle. Its maximum step was 1 us, against a reset loop that crosses over
+near 1.4 MHz. At a 20 ns step the same run shows 0.1 uV (schematic channel).
+The recovery bench now runs at 50 ns.
+
+11.3 Boost that fades too fast
+------------------------------
+
+The boost gate is sampled from VBN while FS is high and drained through a
+mirror once it falls. Through one 0.42 by 8 um device it drained in about
+3 us, and OUT rose 190 mV above its level and came back with the normal
+loop's time constant of about 16 us (fs_step at tt, schematic). Three such
+devices in series drain it in about 10 us and leave 170 mV. A fade slow
+against the normal loop, some hundreds of microseconds, needs about 1 nA
+into the boost's 1.4 pF gate, a thousandth of VBN's reference, and that was
+not tried. The kick stays inside the output range (0.76 to 0.78 V at the three
+corners) and is gone well before 1 ms, so the recovery rows hold with it.
+
+11.4 Shorts while drawing the reset
+-----------------------------------
+
+Three shorts and one DRC error came up while the channel was redrawn, each
+found by signoff's LVS or DRC on a scratch configuration. The FS pin's met2
+landed on the via stack of the VSS riser, and the pin moved to x = 76.96 um.
+The first source column of the boost's sink, stretched down to its tap,
+touched XMP3A's strap on the second-stage node, and it now stops at the
+diffusion. After the FS riser moved, its contact fell on the VDD tie of
+the switch's n-well ring (an mcon spacing error as well), and the gate bar
+is now contacted inside the ring's hole. A constant reused from the stack
+gave the switch's gate bar 0.5 um where 0.45 um was meant, and it has a
+name of its own.
+
+11.5 False operating point from the kit's well diode
+----------------------------------------------------
+
+The kit's p-well to deep n-well diode from OUT to VDD let ngspice report a
+converged operating point with OUT at 1.93 V, above VDD, and the
+second-stage node at 39 mV (schematic channel at tt). Its model carries a
+series resistance of 900e-12 Ohm um2, about 37 pOhm at this area, and the
+project's own diode with the same constants reproduces the false point
+when that resistance is added. cells/channel_wells.spice leaves the
+series resistance out, and every channel deck now runs 10 us from its
+operating point and fails when OUT or the second-stage node moves by more
+than 1 mV, which the planted case of tests/test_op_check.py shows (OUT
+moves 1.83 V).
+
+11.6 Operating point check on real signal and on other names
+------------------------------------------------------------
+
+The check first failed the THD and system decks, whose tones and sequencer
+move OUT within 10 us (1.7 mV from the tone, 22 mV on channel 0 after the
+sequencer's reset). Both decks now hold their tones off and the sequencer
+in reset while the check runs. It then failed the model bench and the
+reset-leakage bench on the extracted channel ("no node xch.xota.second"),
+because signoff gives a deck's schematic names their extracted form only
+in the runs that it makes itself, and those benches run their decks
+themselves. The channel fixture now picks the name from an operating
+point, and the reset-leakage bench writes its copy of the tune deck with
+the extracted names. The presence test must be quoted: unquoted, ngspice
+splits $?&v(...) at the & and reads 0.
+
+11.7 A planted fault that no longer applied
+-------------------------------------------
+
+The stack_doubled patch of signoff/selkie.toml did not apply to the
+redrawn channel, whose met5 risers and foot it edited, and a second stack
+where it placed one would have run SUM's met4 across the new VSS riser. It
+was written again with the twin stack left of the OTA's OUT rise, and on a
+patched copy DRC and LVS pass and the low cutoff doubles (schematic, tt:
+6.65 Hz to 13.4 Hz at a tune voltage of 0.85 V).

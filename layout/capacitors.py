@@ -21,33 +21,35 @@ UNIT         = 10.0   # capm side
 STRIP        = 1.2    # capm width of the outer dummy strip
 SITES        = 13     # 11 x 11 core and the strip around it
 GAP          = 2.0
-GAP_CENTRE   = 3.6    # the two row gaps beside Cf, for the OUT and IN wires
+GAP_CENTRE   = 3.6    # the two row gaps beside Cf, the lower one for the OUT wire
 PLATE_EDGE   = 0.3    # met3 beyond capm on the IN and VSS plates
 CF_EDGE      = 0.2    # met3 beyond capm on Cf
 CF_MOAT      = 1.2
 OUT_MOAT     = 1.2
-IN_MOAT      = 0.6
 STRAP_INSET  = 0.3
 VIA          = 0.2
 VIA_PITCH    = 0.6
 VIA_MARGIN   = 0.5    # via3 inside the capm edge
 LINK         = 1.0
 OUT_WIDTH    = 0.6
-IN_WIDTH     = 0.8
 SUM_WIDTH    = 1.0
 PORT_LENGTH  = 1.0
 TIE_SPACE    = 0.3    # tie via3 to capm
 OUT_DROP     = (0.8, 0.6)  # via2 under the OUT wire, two cuts
 OUT_RUN      = 0.5    # OUT's met2 under the left strip
+IN_DROP      = (0.6, 0.8)  # via2 under the IN plate, two cuts
+IN_RUN       = 0.5    # IN's met2 under the top strip
+IN_LOW       = 1.4    # drop below the top core row's capm edge
 
 CENTRE       = SITES // 2
 SUM_COLUMNS  = (4, 8)  # vertical SUM links
 EXIT_COLUMNS = range(4, 8)  # SUM may leave below the gap right of these
+IN_COLUMN    = CENTRE  # IN leaves above the gap right of this
 
 # Magic wants unrelated met3 at least 1.34 um from any capm.
 assert CF_EDGE + CF_MOAT >= 1.34
 assert GAP - PLATE_EDGE >= 1.34
-assert (GAP_CENTRE - max(IN_WIDTH, OUT_WIDTH)) / 2 >= 1.34
+assert (GAP_CENTRE - OUT_WIDTH) / 2 >= 1.34
 
 
 # ----------------------------------------------------------------------------
@@ -163,12 +165,9 @@ def draw(layout, exit_column=EXIT_COLUMNS[-1]):
                       (cf[0] - CF_EDGE, out_y - OUT_WIDTH / 2, cf[0] - CF_EDGE + OUT_WIDTH, cf[1]))
     out_m3 = (cf_plate + out_wire).merged()
 
-    in_y = ys[CENTRE] + UNIT + gy[CENTRE] / 2
-    in_wire = region((0.0, in_y - IN_WIDTH / 2, xs[1] + UNIT / 2, in_y + IN_WIDTH / 2))
-
     out_moat = out_wire.sized(round(OUT_MOAT / dbu))
-    in_m3 = (in_m3 - cf_plate.sized(round(CF_MOAT / dbu)) - out_moat + in_wire).merged()
-    vss_m3 = vss_m3 - out_moat - in_wire.sized(round(IN_MOAT / dbu))
+    in_m3 = (in_m3 - cf_plate.sized(round(CF_MOAT / dbu)) - out_moat).merged()
+    vss_m3 = vss_m3 - out_moat
 
     # top plate links
     def centre(row, col):
@@ -249,11 +248,19 @@ def draw(layout, exit_column=EXIT_COLUMNS[-1]):
     via_stack(cell, MET2, MET3, out_x - half[0], out_y - half[1], out_x + half[0], out_y + half[1])
     cell.shapes(layout.layer(*MET2)).insert(db.DBox(out_x - OUT_RUN / 2, 0.0, out_x + OUT_RUN / 2, out_y))
 
+    # IN drops to met2 in a column gap of the top core row, where its plate
+    # spans the gap, and runs up under the top strip
+    in_x = xs[IN_COLUMN] + UNIT + GAP / 2
+    in_y = ys[SITES - 2] + UNIT - IN_LOW
+    half = IN_DROP[0] / 2, IN_DROP[1] / 2
+    via_stack(cell, MET2, MET3, in_x - half[0], in_y - half[1], in_x + half[0], in_y + half[1])
+    cell.shapes(layout.layer(*MET2)).insert(db.DBox(in_x - IN_RUN / 2, in_y, in_x + IN_RUN / 2, height))
+
     # ports
     strip_top = ys[0] + STRIP + PLATE_EDGE
     ports = {
         "OUT": (MET2, db.DBox(out_x - OUT_RUN / 2, 0.0, out_x + OUT_RUN / 2, PORT_LENGTH)),
-        "IN":  (MET3, db.DBox(0.0, in_y - IN_WIDTH / 2, PORT_LENGTH, in_y + IN_WIDTH / 2)),
+        "IN":  (MET2, db.DBox(in_x - IN_RUN / 2, height - PORT_LENGTH, in_x + IN_RUN / 2, height)),
         "SUM": (MET4, db.DBox(sum_wire[0], 0.0, sum_wire[2], PORT_LENGTH)),
         "VSS": (MET3, db.DBox(0.0, 0.0, width, strip_top)),
     }

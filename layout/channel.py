@@ -9,38 +9,59 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import capacitors  # noqa: E402
 import ota  # noqa: E402
-from devices import (box, cuts, gate_contact, grown, label, licons, rect,  # noqa: E402
-                     via, via_at)
+from devices import (LICON_SIZE, box, check_frame, cuts, gate_contact, grown,  # noqa: E402
+                     isolated_pwell, label, licons, mos, rect, tap, via, via_at)
 from layers import (CAPM, DIFF, LI, LICON, MCON, MET1, MET2, MET3, MET4,  # noqa: E402
-                    MET5, NSDM, NWELL, POLY, PSDM, TAP, VIA1, VIA3, VIA4)
+                    NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA1)
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
-# From the bottom up: a foot that carries the OTA's lower pins to the cell
-# edge and holds the supply risers, the OTA, the channel with the shielded
-# pseudo-resistor, and the array. OUT comes down the left edge under the
-# array's dummy strip and along the channel to the stack's B end. SUM comes
-# down from the array right of the stack and runs along the OTA's top edge
-# to INN, so the two never run side by side.
-FOOT        = 2.0
+# From the bottom up: the VDD and VSS straps, the OTA, the channel with the
+# shielded pseudo-resistor and the reset switch, and the array. Every pin
+# but IN ends on the bottom edge; the OTA carries them down and raises the
+# supplies, VTUNE, FS and VREF on met4. OUT comes down the left edge under
+# the array's dummy strip and along the channel over the stack to the
+# switch. SUM comes down from the array right of the stack, runs under the
+# plate to the stack's A end, across to the switch and down along the OTA's
+# top edge to INN, so the two never run side by side. IN leaves the array
+# at the top edge.
+OTA_X       = 1.36   # Cm's capm 1.5 um inside the left edge
+WELL_INSET  = 0.64   # the pair's n-well to the right edge
+TOP_MARGIN  = 1.2    # array to the top edge, its capm 1.5 um inside
 WIRE        = 0.5
 JOG         = 0.55   # met2 jogs into the OTA's top pins, above its edge
 PAD         = 1.0    # SUM's met4 to met2 drop, 2 x 2 cuts a level
 BUS         = 1.4    # VSS met3 along the array's foot
 SPACE       = 0.5    # met3 pads to the shield plate
-BRIDGE      = 0.55   # VTUNE's via1 beyond the OTA's OUT pin
-STACK_SHIFT = 3.6    # OTA's OUT pin to the diffusion, room for the bridge
+STACK_SHIFT = 3.6    # OTA's OUT pin to the diffusion
 NOTCH       = 1.3    # Magic's met3.3c flags a plate edge this near a dummy's met3
+RISER       = 0.8    # met4 risers
 
 # Magic wants unrelated met3 1.34 um from any capm.
 CAPM_CLEAR  = 1.4
 
-# supply risers on met5
-RISER       = 1.6
-VIA4_SIZE   = 0.8
-VIA4_BELOW  = 0.19
-RISER_PAD   = 1.2    # met2 to met4 pads under a riser
+# ----------------------------------------------------------------------------
+# Reset switch
+# ----------------------------------------------------------------------------
+# XRS1 and XRS2 as two fingers, SUM on the shared middle diffusion, in a
+# p-well tied to VREF inside a deep n-well on VDD. The deep n-well keeps
+# 4.5 um from the pair's n-well and the stack's n-well ring, and its ring
+# keeps off the array's capm above it. The deep n-well reaches only 1.1 um
+# beyond the hole so that it fits that height, with the ring's n-tap 0.1 um
+# inside its edge.
+SWITCH_W    = 2.0
+SWITCH_L    = 0.15
+SWITCH_SD   = 0.4
+DEEP_INSIDE = 1.1
+DEEP_TAP    = 0.1
+DEEP_SPACE  = 4.55   # deep n-well to any other n-well
+HOLE_EDGE   = 0.4    # hole edge to the switch's diffusion and tap
+BODY_GAP    = 0.6    # diffusion to the VREF tap
+GATE_GAP    = 0.33   # diffusion to the gate bar
+GATE_BAR    = 0.45
+TIE_Y       = 1.6    # VDD tie of the ring, above the deep n-well's bottom
+VREF_TURN   = 0.7    # VREF's met4 turn, below the deep n-well
 
 # ----------------------------------------------------------------------------
 # Pseudo-resistor and its shield
@@ -95,7 +116,8 @@ def draw_pseudores(layout):
         ports[name] = (MET2, box(cell, MET2, ends[name]))
     cuts(cell, VIA1, grown(ends["A"], -0.085), 0.15, 0.17)
     cuts(cell, VIA1, grown(ends["B"], -0.085), 0.15, 0.17)
-    ports["VTUNE"] = (MET2, via_at(cell, LI, MET2, gate.center().x, gate.center().y))
+    gate_x = gate.center().x
+    ports["VTUNE"] = (MET2, via(cell, LI, MET2, gate_x - 0.4, gate.bottom, gate_x + 0.4, gate.top))
 
     # p+ ring on VSS
     inner = db.DBox(-0.125 - TAP_GAP, bar - BAR - TAP_GAP, length + 0.125 + TAP_GAP, STACK_W + 0.125 + TAP_GAP)
@@ -147,33 +169,17 @@ def ring(cell, inner, kind):
 # Wires
 # ----------------------------------------------------------------------------
 def hwire(cell, layer, x1, x2, y, width=WIRE):
-    return rect(cell, layer, x1, y - width / 2, x2, y + width / 2)
+    return rect(cell, layer, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
 
 
 def vwire(cell, layer, x, y1, y2, width=WIRE):
-    return rect(cell, layer, x - width / 2, y1, x + width / 2, y2)
+    return rect(cell, layer, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
 
 
 def place(top, child, x, y, ports, mirror=False):
     trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
     top.insert(db.DCellInstArray(child.cell_index(), trans))
     return {name: (layer, trans * shape) for name, (layer, shape) in ports.items()}
-
-
-def riser(cell, x, y):
-    """met2 to met5 under a supply riser, centred on (x, y)."""
-    via_at(cell, MET2, MET4, x, y, RISER_PAD)
-    rect(cell, VIA4, x - VIA4_SIZE / 2, y - VIA4_SIZE / 2, x + VIA4_SIZE / 2, y + VIA4_SIZE / 2)
-    return rect(cell, MET5, x - RISER / 2, y - RISER / 2, x + RISER / 2, y + RISER / 2)
-
-
-def landing(cell, x, y):
-    """met5 down to a met3 plate under it."""
-    half = VIA4_SIZE / 2 + VIA4_BELOW
-    rect(cell, MET4, x - half, y - half, x + half, y + half)
-    cuts(cell, VIA3, db.DBox(x - half + 0.09, y - half + 0.09, x + half - 0.09, y + half - 0.09), 0.2, 0.2)
-    rect(cell, VIA4, x - VIA4_SIZE / 2, y - VIA4_SIZE / 2, x + VIA4_SIZE / 2, y + VIA4_SIZE / 2)
-    return rect(cell, MET5, x - RISER / 2, y - RISER / 2, x + RISER / 2, y + RISER / 2)
 
 
 def region_top(cell, layer):
@@ -198,29 +204,65 @@ def shielded_stack(top, stack_cell, stack_ports, x, y, mirror=False):
 
 
 # ----------------------------------------------------------------------------
+# Reset switch
+# ----------------------------------------------------------------------------
+def reset_switch(top, x, y):
+    """The switch's isolated p-well with its deep n-well's left edge at x and
+    its bottom at y. Returns the met1 columns (OUT, SUM, OUT), the li of the
+    gate bar's contact, the VREF tap's li and the ring tap's li."""
+    hole_x = x + DEEP_INSIDE
+    hole_y = y + DEEP_INSIDE
+    diff_y = hole_y + HOLE_EDGE + GATE_BAR + GATE_GAP
+    device = mos(top, hole_x + HOLE_EDGE, diff_y, SWITCH_W, SWITCH_L, 2, kind="nfet", sd=SWITCH_SD,
+                 gates="none")
+    diff = device["diff"]
+    tap_x = diff.right + BODY_GAP
+    body = tap(top, tap_x, diff.bottom, tap_x + 0.5, diff.top, "p", metal=LI)
+    hole = db.DBox(hole_x, hole_y, body.right + HOLE_EDGE, diff.top + HOLE_EDGE)
+    ring = isolated_pwell(top, hole, DEEP_INSIDE, DEEP_TAP)
+
+    # FS bar under both gates, contacted between them
+    first, second = device["gates"]
+    bar = db.DBox(first.left, diff.bottom - GATE_GAP - GATE_BAR, second.right, diff.bottom - GATE_GAP)
+    for gate in (first, second):
+        rect(top, POLY, gate.left, bar.top, gate.right, diff.bottom)
+    box(top, POLY, bar)
+    middle = bar.center()
+    contact = db.DBox(middle.x - LICON_SIZE / 2, middle.y - LICON_SIZE / 2,
+                      middle.x + LICON_SIZE / 2, middle.y + LICON_SIZE / 2)
+    licons(top, contact)
+    box(top, NPC, grown(contact, 0.1))
+    pad = box(top, LI, grown(contact, 0.08))
+    return device["sd"], pad, body, ring
+
+
+# ----------------------------------------------------------------------------
 # Channel
 # ----------------------------------------------------------------------------
 def draw(layout):
     top = layout.create_cell("channel")
     amp_cell, amp = ota.draw(layout)
     stack_cell, stack_ports = draw_pseudores(layout)
+    array_cell, _ = capacitors.draw(layout)
     ports = {}
+
+    # frame
+    base_y = -ota.BOTTOM
+    width = OTA_X + amp_cell.dbbox().right + WELL_INSET
+    array_x = (width - array_cell.dbbox().width()) / 2
+    layout.delete_cell(array_cell.cell_index())
 
     # OTA
     # The stack and its wires are laid out for OUT left of INN.
     if amp["OUT"][1].center().x > amp["INN"][1].center().x:
         raise ValueError("the OTA's OUT pin must lie left of its INN pin")
-    amp = place(top, amp_cell, 0.0, FOOT, amp)
-    amp_top = FOOT + amp_cell.dbbox().height()
+    amp = place(top, amp_cell, OTA_X, base_y, amp)
+    amp_top = base_y + ota.TOP
 
     # clearance above the OTA for channel met3
     floor = amp_top + WIRE
-    capm_top = region_top(amp_cell, CAPM)
-    if capm_top is not None:
-        floor = max(floor, FOOT + capm_top + CAPM_CLEAR)
-    met3_top = region_top(amp_cell, MET3)
-    if met3_top is not None:
-        floor = max(floor, FOOT + met3_top + SPACE)
+    floor = max(floor, base_y + region_top(amp_cell, CAPM) + CAPM_CLEAR)
+    floor = max(floor, base_y + region_top(amp_cell, MET3) + SPACE)
 
     # stack row and array base
     diffusion_y = floor + COVER
@@ -235,17 +277,19 @@ def draw(layout):
     stack_x = amp_out.center().x + STACK_SHIFT
     plate_right = stack_x + length + COVER
     for left, _ in capacitors.dummy_columns():
+        left += array_x
         if plate_right - 0.1 < left < plate_right + NOTCH:
             stack_x += left - plate_right + 0.2
     pad_x = stack_x + length + COVER + SPACE + PAD / 2
 
     # array, with SUM leaving over the column gap nearest the drop
     gaps = capacitors.exit_gaps()
-    column = min(gaps, key=lambda col: abs(gaps[col] - pad_x))
+    column = min(gaps, key=lambda col: abs(gaps[col] + array_x - pad_x))
     array_cell, array = capacitors.draw(layout, column)
-    array = place(top, array_cell, 0.0, base, array)
+    array = place(top, array_cell, array_x, base, array)
     stack, plate = shielded_stack(top, stack_cell, stack_ports, stack_x, diffusion_y)
     wire_y = diffusion_y + STACK_W / 2
+    height = base + array_cell.dbbox().height() + TOP_MARGIN
 
     # summing node
     # SUM comes down on met4, steps over the plate to its drop, falls to
@@ -265,63 +309,89 @@ def draw(layout):
     vwire(top, MET2, inn.center().x, inn.bottom, jog_y + WIRE / 2)
     label(top, MET4, "SUM", sum_pin.center().x, base - 0.5)
 
+    # reset switch, right of SUM's drop over the pair
+    well_right = stack["WELL"][1].right
+    deep_x = max(well_right + DEEP_SPACE, pad_x + PAD / 2)
+    deep_y = base_y + ota.PAIR_Y + ota.PAIR_W + ota.PAIR_WELL + DEEP_SPACE
+    columns, gate_pad, body, ring = reset_switch(top, deep_x, deep_y)
+    deep_top = ring.top + DEEP_TAP + 0.4
+    if deep_top > base + capacitors.PLATE_EDGE:
+        raise ValueError(f"the switch's n-well ring at {deep_top} meets the array's capm")
+    via(top, MET1, MET2, columns[1].left, wire_y - 0.4, columns[1].right, wire_y + 0.4)
+    hwire(top, MET2, pad_x, columns[1].center().x, wire_y)
+
     # output
     # OUT comes down the left edge on met2, under the array's strip, runs
-    # along the channel above the rings and meets the OTA's OUT pin, which
-    # rises to the stack's B end.
+    # along the channel above the rings to the switch and meets the OTA's
+    # OUT pin, which rises to the stack's B end.
     out_pin = array["OUT"][1]
     out_x = out_pin.center().x
     out_y = (diffusion_y + well_top + base) / 2
     vwire(top, MET2, out_x, out_y - WIRE / 2, out_pin.top)
-    hwire(top, MET2, out_x - WIRE / 2, amp_out.center().x + WIRE / 2, out_y)
+    hwire(top, MET2, out_x - WIRE / 2, columns[2].center().x + WIRE / 2, out_y)
     vwire(top, MET2, amp_out.center().x, amp_out.bottom, out_y + WIRE / 2)
     hwire(top, MET2, amp_out.center().x - WIRE / 2, stack["B"][1].center().x, wire_y)
-    ports["OUT"] = (MET2, db.DBox(out_pin.left, base + 1.0, out_pin.right, base + 2.0))
+    for column in (columns[0], columns[2]):
+        rect(top, MET1, column.left, column.bottom, column.right, out_y + 0.4)
+        via(top, MET1, MET2, column.left, out_y - 0.4, column.right, out_y + 0.4)
 
-    # tune voltage, to the left edge on met2 with a met1 bridge under OUT
+    # FS to the switch's gates, VREF to its p-well
+    # VREF turns under the deep n-well to reach its tap, clear of FS.
+    fs = amp["FS_UP"][1]
+    contact = via_at(top, LI, MET4, gate_pad.center().x, gate_pad.center().y)
+    vwire(top, MET4, fs.center().x, fs.bottom, contact.center().y + fs.width() / 2, fs.width())
+    hwire(top, MET4, fs.left, contact.right, contact.center().y, fs.width())
+    vref = amp["VREF_UP"][1]
+    turn_y = deep_y - VREF_TURN
+    contact = via(top, LI, MET4, body.left, body.center().y - 0.5, body.right, body.center().y + 0.5)
+    vwire(top, MET4, vref.center().x, vref.bottom, turn_y + vref.width() / 2, vref.width())
+    hwire(top, MET4, vref.left, body.center().x + vref.width() / 2, turn_y, vref.width())
+    vwire(top, MET4, body.center().x, turn_y - vref.width() / 2, contact.top, vref.width())
+
+    # VTUNE down from the stack's gates to the OTA's riser
     gate = stack["VTUNE"][1]
-    bridge = (amp_out.left - BRIDGE, amp_out.right + BRIDGE)
-    hwire(top, MET2, bridge[1] - 0.16, gate.center().x, gate.center().y)
-    for x in bridge:
-        via_at(top, MET1, MET2, x, gate.center().y)
-    hwire(top, MET1, bridge[0], bridge[1], gate.center().y, 0.32)
-    hwire(top, MET2, 0.0, bridge[0] + 0.16, gate.center().y)
-    ports["VTUNE"] = (MET2, db.DBox(0.0, gate.center().y - WIRE / 2, 1.0, gate.center().y + WIRE / 2))
-
-    # electrode
-    ports["IN"] = array["IN"]
-
-    # foot: the OTA's lower pins carried to the cell edge
-    for name in ("VDD", "VSS", "INP", "VBP", "VBN"):
-        pin = amp[name][1]
-        stub = rect(top, MET2, pin.left, 0.0, pin.right, pin.top)
-        ports["VREF" if name == "INP" else name] = (MET2, db.DBox(stub.left, 0.0, stub.right, 1.0))
+    tune = amp["VTUNE_UP"][1]
+    drop_y = amp_top - 0.5
+    vwire(top, MET2, gate.center().x, drop_y, gate.center().y)
+    hwire(top, MET2, gate.center().x, tune.center().x, drop_y)
+    via_at(top, MET2, MET4, tune.center().x, drop_y, RISER)
 
     # ground
     # The plate, the array's strip and a met3 bus along the array's foot are
-    # one VSS plate. A met5 riser brings the OTA's VSS up over the OTA.
-    rect(top, MET3, 0.0, base - BUS, array_cell.dbbox().right, base)
-    vss_x = amp["VSS"][1].center().x
-    if abs(vss_x - sum_pin.center().x) < RISER:
+    # one VSS plate. The OTA's VSS riser lands on the bus.
+    rect(top, MET3, array_x, base - BUS, array_x + array_cell.dbbox().width(), base)
+    vss = amp["VSS_UP"][1]
+    vss_x = vss.center().x
+    if abs(vss_x - sum_pin.center().x) < sum_pin.width() / 2 + RISER:
         raise ValueError(f"VSS riser at {vss_x} meets SUM's met4")
-    riser(top, vss_x, FOOT / 2)
-    landing(top, vss_x, base - BUS / 2)
-    rect(top, MET5, vss_x - RISER / 2, FOOT / 2, vss_x + RISER / 2, base - BUS / 2)
+    vwire(top, MET4, vss_x, vss.bottom, base - BUS / 2, RISER)
+    via_at(top, MET3, MET4, vss_x, base - BUS / 2, RISER)
 
-    # supply to the n-well ring, up on met5 and in on met1 under OUT
-    vdd_x = amp["VDD"][1].center().x
+    # supply to the stack's n-well ring and on to the switch's ring
+    vdd = amp["VDD_UP"][1]
+    vdd_x = vdd.center().x
     well = stack["VDD"][1]
     vdd_y = well.center().y
-    if vdd_x + RISER / 2 + SPACE > amp_out.left:
-        raise ValueError(f"VDD riser at {vdd_x} meets OUT at {amp_out.left}")
-    riser(top, vdd_x, FOOT / 2)
-    via_at(top, MET1, MET4, vdd_x, vdd_y, RISER_PAD)
-    rect(top, VIA4, vdd_x - VIA4_SIZE / 2, vdd_y - VIA4_SIZE / 2, vdd_x + VIA4_SIZE / 2, vdd_y + VIA4_SIZE / 2)
-    rect(top, MET5, vdd_x - RISER / 2, FOOT / 2, vdd_x + RISER / 2, vdd_y + RISER / 2)
+    vwire(top, MET4, vdd_x, vdd.bottom, vdd_y, RISER)
+    via_at(top, MET1, MET4, vdd_x, vdd_y, RISER)
     hwire(top, MET1, vdd_x, well.right, vdd_y, 0.4)
+    tie_y = deep_y + TIE_Y
+    via(top, LI, MET1, ring.left, tie_y - 0.25, ring.right, tie_y + 0.25)
+    hwire(top, MET1, stack["WELL"][1].right - RING / 2 - WELL_OVER, ring.right, tie_y, 0.4)
+
+    # straps and pins
+    for name, (low, high) in (("VDD", ota.VDD_RAIL), ("VSS", ota.VSS_RAIL)):
+        strap = rect(top, MET1, 0.0, base_y + low, width, base_y + high)
+        ports[name] = (MET1, db.DBox(0.0, strap.bottom, 1.0, strap.top))
+    for name in ("VBP", "VBN", "VREF", "FS", "VTUNE"):
+        ports[name] = amp[name]
+    ports["OUT"] = amp["OUT_PIN"]
+    run = vwire(top, MET2, array["IN"][1].center().x, array["IN"][1].bottom, height, array["IN"][1].width())
+    ports["IN"] = (MET2, db.DBox(run.left, height - 1.0, run.right, height))
 
     for name, (layer, shape) in ports.items():
         label(top, layer, name, shape.center().x, shape.center().y)
+    check_frame(top, width, height)
     return top, ports
 
 

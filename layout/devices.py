@@ -43,6 +43,7 @@ LVTN_ENCLOSURE    = 0.18
 POLY_ENDCAP       = 0.13
 GATE_PAD_GAP      = 0.2
 GATE_PAD          = 0.5
+SHORT_PAD         = 0.45          # poly pad on a 0.15 um gate
 
 # res_high_po
 RES_HEAD          = 2.16
@@ -227,6 +228,25 @@ def join_gates(cell, result, side="top"):
     return box(cell, LI, bar)
 
 
+def wide_pad(cell, gate, edge, side, pad=SHORT_PAD):
+    """Poly pad with one row of licons beyond a gate too short to hold them,
+    from the diffusion edge on side 'top' or 'bottom'. Returns the pad's li."""
+    width = max(gate.width(), pad)
+    sign = 1 if side == "top" else -1
+    near = edge + sign * (POLY_ENDCAP + GATE_PAD_GAP)
+    far = near + sign * pad
+    middle = (near + far) / 2
+    rect(cell, POLY, gate.left, edge, gate.right, near)
+    centre = gate.center().x
+    rect(cell, POLY, centre - width / 2, near, centre + width / 2, far)
+    area = db.DBox(centre - width / 2 + 0.08, middle - LICON_SIZE / 2,
+                   centre + width / 2 - 0.08, middle + LICON_SIZE / 2)
+    licons(cell, area)
+    span = centres(area.left, area.right, LICON_SIZE, LICON_SPACE)
+    rect(cell, NPC, span[0] - 0.185, middle - 0.185, span[-1] + 0.185, middle + 0.185)
+    return rect(cell, LI, span[0] - 0.165, middle - 0.165, span[-1] + 0.165, middle + 0.165)
+
+
 # ----------------------------------------------------------------------------
 # Taps
 # ----------------------------------------------------------------------------
@@ -248,16 +268,17 @@ def tap(cell, x1, y1, x2, y2, kind="p", metal=MET1):
     return plate
 
 
-def isolated_pwell(cell, hole):
+def isolated_pwell(cell, hole, inside=DNWELL_INSIDE, inset=RING_TAP_INSET):
     """Deep n-well under hole with its n-well ring, and an n-tap in li down
-    the ring's left side. hole is the isolated p-well. Returns the tap's li."""
-    deep = box(cell, DNWELL, grown(hole, DNWELL_INSIDE))
+    the ring's left side. hole is the isolated p-well; the deep n-well
+    reaches inside beyond it and the tap starts inset into the deep n-well.
+    Returns the tap's li."""
+    deep = box(cell, DNWELL, grown(hole, inside))
     ring = db.Region(db.Box(grown(deep, DNWELL_OUTSIDE).to_itype(cell.layout().dbu)))
     ring -= db.Region(db.Box(hole.to_itype(cell.layout().dbu)))
     cell.shapes(cell.layout().layer(*NWELL)).insert(ring)
-    left = deep.left + RING_TAP_INSET
-    return tap(cell, left, deep.bottom + RING_TAP_INSET, left + 0.5, deep.top - RING_TAP_INSET,
-               "n", metal=LI)
+    left = deep.left + inset
+    return tap(cell, left, deep.bottom + inset, left + 0.5, deep.top - inset, "n", metal=LI)
 
 
 # ----------------------------------------------------------------------------

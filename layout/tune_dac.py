@@ -7,9 +7,9 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (GATE_PAD_GAP, LICON_SIZE, LICON_SPACE, POLY_ENDCAP,  # noqa: E402
-                     RES_HEAD, RES_NPC, RES_PSDM, RES_RPM, RES_SLOT, box, centres, cuts, grown,
-                     join_gates, licons, main, mos, rect, res_high_po, tap, via)
+from devices import (LICON_SIZE, POLY_ENDCAP, RES_HEAD, RES_NPC, RES_PSDM,  # noqa: E402
+                     RES_RPM, RES_SLOT, box, cuts, grown, join_gates, licons, main, mos, rect,
+                     res_high_po, tap, via, wide_pad)
 from layers import (DIFF, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY,  # noqa: E402
                     PSDM, RPM, TAP)
 
@@ -50,7 +50,6 @@ SWITCH_W     = 1.0
 SWITCH_L     = 0.15
 SWITCH_SD    = 0.6           # column pitch 0.75, so a pair spans two taps
 COLUMN_PITCH = SWITCH_SD + SWITCH_L
-PAD          = 0.45          # poly pad on a 0.15 um gate
 JOG_RISE     = 1.0           # diffusion top to the jog line above it
 
 # bit inverters, left of the rows
@@ -101,25 +100,6 @@ def pin(x):
 # Devices
 # ----------------------------------------------------------------------------
 
-def gate_pad(cell, gate, edge, side):
-    """Poly pad with licons beyond a gate, from the diffusion edge on side
-    'top' or 'bottom'. Returns the pad's li."""
-    width = max(gate.width(), PAD)
-    sign = 1 if side == "top" else -1
-    near = edge + sign * (POLY_ENDCAP + GATE_PAD_GAP)
-    far = near + sign * PAD
-    middle = (near + far) / 2
-    rect(cell, POLY, gate.left, edge, gate.right, near)
-    centre = gate.center().x
-    rect(cell, POLY, centre - width / 2, near, centre + width / 2, far)
-    area = db.DBox(centre - width / 2 + 0.08, middle - LICON_SIZE / 2,
-                   centre + width / 2 - 0.08, middle + LICON_SIZE / 2)
-    licons(cell, area)
-    span = centres(area.left, area.right, LICON_SIZE, LICON_SPACE)
-    rect(cell, NPC, span[0] - 0.185, middle - 0.185, span[-1] + 0.185, middle + 0.185)
-    return rect(cell, LI, span[0] - 0.165, middle - 0.165, span[-1] + 0.165, middle + 0.165)
-
-
 def strip(cell, x1, y1, x2, y2):
     """Long substrate tap in li. Its licons keep 0.2 um apart, because
     snapping to the 5 nm grid pulls some pairs at 0.17 um 5 nm closer."""
@@ -134,8 +114,8 @@ def switch(cell, column, y):
     = column. The left gate is contacted below, the right one above.
     Returns the met1 columns and the two pads' li."""
     result = mos(cell, column - SWITCH_SD / 2, y, SWITCH_W, SWITCH_L, 2, sd=SWITCH_SD, gates="none")
-    low = gate_pad(cell, result["gates"][0], y, "bottom")
-    high = gate_pad(cell, result["gates"][1], y + SWITCH_W, "top")
+    low = wide_pad(cell, result["gates"][0], y, "bottom")
+    high = wide_pad(cell, result["gates"][1], y + SWITCH_W, "top")
     return result["sd"], low, high
 
 
@@ -145,7 +125,7 @@ def inverter(cell, y):
     (VSS, VDD)."""
     nfet = mos(cell, INV_NFET_X, y, INV_W, INV_L, 1, sd=0.4, gates="none")
     pfet = mos(cell, INV_PFET_X, y, INV_W, INV_L, 1, kind="pfet", sd=0.4, gates="none", body=False)
-    pads = [gate_pad(cell, device["gates"][0], y + INV_W, "top") for device in (nfet, pfet)]
+    pads = [wide_pad(cell, device["gates"][0], y + INV_W, "top") for device in (nfet, pfet)]
 
     # body ties beside the source columns
     ground = tap(cell, INV_TAP_X, y, INV_TAP_X + TAP_WIDTH, y + INV_W, "p")
@@ -324,7 +304,7 @@ def draw(layout):
     box(cell, NSDM, grown(diff, 0.125))
     gate = rect(cell, POLY, left + REPLICA_END, REPLICA_Y - POLY_ENDCAP, right - REPLICA_END,
                 REPLICA_Y + REPLICA_W)
-    pad = gate_pad(cell, gate, diff.top, "top")
+    pad = wide_pad(cell, gate, diff.top, "top")
     ends = {}
     for name, x in (("source", left), ("VTUNE", right - REPLICA_END)):
         contacts = db.DBox(x + 0.06, REPLICA_Y + 0.06, x + REPLICA_END - 0.06, REPLICA_Y + REPLICA_W - 0.06)

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model_fit as fit
+from . import model_fs
 from . import mux_fit
 from .codes import OUT_MAX_V, OUT_MIN_V, load_sweep, print_left_out, usable
 from .cutoff import band, nearest_code
@@ -99,6 +100,16 @@ def run_model(binary, arguments, log_path):
     if result.returncode != 0:
         raise MeasurementError(f"model run failed, see {log_path}")
     return result.stdout
+
+
+def model_fs_run(binary, parameters, meta, stimulus, wave_path):
+    """The model through the transistors' fast-settle stimulus, as (time,
+    out)."""
+    run_model(binary, [f"+selkie_params={parameters}", f"+code={meta['code']}", f"+stimulus={stimulus}",
+                       f"+out={wave_path}"], wave_path.with_suffix(".log"))
+    wave = read_table(wave_path, names=["time", "v(out)"], min_rows=1000)
+    check_time_axis(wave["time"], meta["tstop"] - 1e-6, str(wave_path))
+    return wave["time"], wave["v(out)"]
 
 
 def model_cutoff(binary, parameters, code, guess_hz, log_path):
@@ -213,6 +224,17 @@ def main():
     white, flicker = fit.fit_noise(noise[:, 0], noise[:, 1])
     rails = read_table(folder / "band" / "rails.data", names=["rail_high", "rail_low"], min_rows=1)
 
+    # Fast settle at the code nearest 10 Hz. The model is driven with the
+    # transistors' own IN, because the electrode's 2 nF and 100 MOhm keep
+    # moving IN after the step, by about 1.4 mV per ms at OUT at tt, and the
+    # model has no electrode.
+    run_deck(folder / "fs", "benches/model/fs.sp", corner)
+    fs_meta = model_fs.read_meta(folder / "fs" / "fs.meta")
+    fs_time, fs_out, fs_in, fs_gate = model_fs.read_transient(folder / "fs" / "fs.data", fs_meta)
+    fs_stimulus = folder / "fs" / "stimulus.data"
+    fs_stimulus.write_text("\n".join(model_fs.stimulus_lines(fs_time, fs_in, fs_gate, fs_meta["vdd"])) + "\n")
+    reset_level = model_fs.reset_level(fs_time, fs_out, fs_meta)
+
     # multiplexer and buffer
     rail = float(rails["rail_high"][0])
     mux_runs = [mux_transient(folder / f"mux_fit{index}", corner,
@@ -221,10 +243,11 @@ def main():
     mux = mux_fit.fit_transients(mux_runs)
     mux_compare = mux_transient(folder / "mux_compare", corner, MUX_COMPARE_LEVELS)
 
+    # reset_residual is fitted once the file exists, by running the model
     scalars = {"ut": ut, "cin": cin, "cf": cf, "i_leak": leakage, "v_s0": v_sum,
                "rail_high": rails["rail_high"][0], "rail_low": rails["rail_low"][0],
                "f_pole": fit.pole_for_cutoff(fhc_hz), "noise_white": white, "noise_flicker": flicker,
-               **mux}
+               **mux, "reset_level": reset_level, "reset_residual": 0.0}
     header = [f"selkie_fit.txt  real-number model fit at corner {environment('SIGNOFF_CORNER')}",
               f"written by measure/model_bench.py, the command of bench model;"
               f" process {environment('SIGNOFF_PROCESS')}, vdd {corner['vdd']} V, {temp:g} C;"
@@ -232,6 +255,29 @@ def main():
     parameters = folder / "selkie_fit.txt"
     parameters.write_text("\n".join(fit.parameter_lines(scalars, vtune, gate_table, forward_table,
                                                          header)) + "\n")
+
+    # residual step at release, fitted by running the model
+    fs_binary = build_model(folder / "fs_model", "fs_tb", ["benches/model/fs_tb.sv"])
+
+    def fs_pass(residual):
+        parameters.write_text(replace_scalars(parameters.read_text(), {"reset_residual": residual}))
+        return model_fs_run(fs_binary, parameters, fs_meta, fs_stimulus, folder / "fs_model" / "pass.data")
+
+    residual = model_fs.fit_residual(fs_time, fs_out, fs_meta, reset_level, fs_pass)
+    parameters.write_text(replace_scalars(parameters.read_text(), {"reset_residual": residual}))
+
+    # model's fast settle as fitted, then with the residual left out and doubled
+    def fs_error(fit_path, name):
+        model_time, model_out = model_fs_run(fs_binary, fit_path, fs_meta, fs_stimulus,
+                                             folder / "fs_model" / f"{name}.data")
+        return model_fs.error_mv(fs_time, fs_out, model_time, model_out, fs_meta)
+
+    fs_error_mv = fs_error(parameters, "fitted")
+    fs_perturbed = {}
+    for label, factor in (("left out", 0.0), ("doubled", 2.0)):
+        variant = folder / "fs_model" / f"selkie_fit_residual_x{factor:g}.txt"
+        variant.write_text(replace_scalars(parameters.read_text(), {"reset_residual": factor * residual}))
+        fs_perturbed[label] = fs_error(variant, f"residual_x{factor:g}")
 
     # model's multiplexer on the fitted transients and on the levels that the
     # fit never read, then with each fitted parameter alone doubled and halved
@@ -321,6 +367,13 @@ def main():
     figure("mux_perturbed_min_mv", min(perturbed.values()))
     figure("mux_sample_residual_uv", mux_fit.residual_at(mux_compare[0], mux_compare[1], mux_compare[3],
                                                           SAMPLE_DELAY_S) * 1e6)
+    print(f"fs fit: code {fs_meta['code']}, reset level {reset_level:.6f} V, residual {residual * 1e3:.3f} mV;"
+          " error with the residual "
+          + ", ".join(f"{label} {value:.2f} mV" for label, value in fs_perturbed.items()))
+    figure("fs_reset_level_v", reset_level)
+    figure("fs_residual_mv", residual * 1e3)
+    figure("fs_error_mv", fs_error_mv)
+    figure("fs_perturbed_min_mv", min(fs_perturbed.values()))
     figure("crosstalk_pct", 100 * crosstalk.max())
 
 if __name__ == "__main__":

@@ -302,7 +302,8 @@ def worst_error_pct(transistor, model):
 SCALARS = ("ut", "cin", "cf", "i_leak", "v_s0", "rail_high", "rail_low", "f_pole",
            "noise_white", "noise_flicker", "mux_tau_rise", "mux_tau_fall", "mux_slew_rise",
            "mux_slew_fall",
-           "mux_delay_rise", "mux_hold", "mux_hold_gain", "mux_hold_curve", "mux_hold_cube")
+           "mux_delay_rise", "mux_hold", "mux_hold_gain", "mux_hold_curve", "mux_hold_cube",
+           "reset_level", "reset_residual")
 
 
 def parameter_lines(scalars, vtune, gate_table, current_table, header=()):

@@ -14,7 +14,7 @@ package selkie_fit;
 
     localparam int CODES      = 32;
     localparam int STACK_ROWS = 1024;
-    localparam int SCALARS    = 19;
+    localparam int SCALARS    = 21;
 
     localparam int UT            = 0;
     localparam int CIN           = 1;
@@ -35,6 +35,8 @@ package selkie_fit;
     localparam int MUX_HOLD_GAIN  = 16;
     localparam int MUX_HOLD_CURVE = 17;
     localparam int MUX_HOLD_CUBE  = 18;
+    localparam int RESET_LEVEL    = 19;
+    localparam int RESET_RESIDUAL = 20;
 
     // level about which the held charge is expanded, V
     localparam real HOLD_CENTRE = 0.6;
@@ -70,6 +72,8 @@ package selkie_fit;
         if (index == MUX_HOLD_GAIN) return "mux_hold_gain";
         if (index == MUX_HOLD_CURVE) return "mux_hold_curve";
         if (index == MUX_HOLD_CUBE) return "mux_hold_cube";
+        if (index == RESET_LEVEL)    return "reset_level";
+        if (index == RESET_RESIDUAL) return "reset_residual";
         return "";
     endfunction
 
@@ -162,6 +166,9 @@ package selkie_fit;
         if (!(scalar[RAIL_HIGH] > scalar[RAIL_LOW]))
             $fatal(1, "%s: %s: key rail_high (%g) must lie above rail_low (%g)", who, path,
                    scalar[RAIL_HIGH], scalar[RAIL_LOW]);
+        if (!(scalar[RESET_LEVEL] > scalar[RAIL_LOW] && scalar[RESET_LEVEL] < scalar[RAIL_HIGH]))
+            $fatal(1, "%s: %s: key reset_level (%g) must lie between the rails", who, path,
+                   scalar[RESET_LEVEL]);
     endtask
 
 endpackage
@@ -302,6 +309,12 @@ endmodule
 // 2 pi f_pole, so the stack's pole lies above G/Cf by the factor
 // 1/(1 - w_low/(2 pi f_pole)). The stack is solved against Cf divided by
 // that factor, and the upper pole is what remains of the sum.
+//
+// FS closes the reset across Cf. The OTA then holds SUM and OUT together at
+// RESET_LEVEL, VREF plus its own offset, and Cf holds no charge. When FS
+// falls the switch leaves its channel charge on Cf, and OUT steps by
+// RESET_RESIDUAL from the reset level; from there the stack carries it like
+// any charge at SUM.
 module selkie_channel #(
     parameter string PARAMS  = "selkie_fit.txt",
     parameter real   STEP_NS = 1000.0,
@@ -309,6 +322,7 @@ module selkie_channel #(
     parameter bit    NOISE   = 1'b1
 ) (
     input  logic       rst_n,
+    input  logic       fs,
     input  real        vin,
     input  logic [4:0] code,
     output real        vout
@@ -321,6 +335,7 @@ module selkie_channel #(
     // fitted parameters
     real ut, cin, cf, i_leak, v_s0, rail_high, rail_low, f_pole;
     real noise_white, noise_flicker;
+    real reset_level, reset_residual;
     real code_vtune [CODES];
     real table_vg   [STACK_ROWS];
     real table_ln_i [STACK_ROWS];
@@ -340,6 +355,7 @@ module selkie_channel #(
     real vout_raw;
     real vin_last;
     bit  started;
+    bit  reset_closed;
 
     // noise
     longint unsigned state;
@@ -380,6 +396,11 @@ module selkie_channel #(
     // value, so there the code in force at reset release is the one used.
     function automatic bit code_unknown();
         return (^code) === 1'bx;
+    endfunction
+
+    // An unknown FS leaves the reset's state unknown, so it stops the run.
+    function automatic bit fs_unknown();
+        return fs !== 1'b0 && fs !== 1'b1;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -439,6 +460,8 @@ module selkie_channel #(
         f_pole        = scalar[F_POLE];
         noise_white   = scalar[NOISE_WHITE];
         noise_flicker = scalar[NOISE_FLICKER];
+        reset_level    = scalar[RESET_LEVEL];
+        reset_residual = scalar[RESET_RESIDUAL];
         for (int k = 0; k < CODES; k++) code_vtune[k] = vtune[k];
         table_rows = stack_rows;
         for (int k = 0; k < table_rows; k++) begin
@@ -485,55 +508,80 @@ module selkie_channel #(
         end else begin
             if (code_unknown())
                 $fatal(1, "selkie_channel: TUNE is %b out of reset at %0t", code, $time);
+            if (fs_unknown())
+                $fatal(1, "selkie_channel: FS is %b out of reset at %0t", fs, $time);
             if (!started) begin
                 settle();
-                vin_last = v_in;
-                started  = 1'b1;
+                vin_last     = v_in;
+                reset_closed = 1'b0;
+                started      = 1'b1;
             end
             step_in  = v_in - vin_last;
             vin_last = v_in;
             if (code != i_fn_code) set_code();
 
-            // Charge through Cin first, then the stack over the step. A large
-            // input step would otherwise overflow the exponential solution.
-            if (rail == 0) begin
-                u = u - cin * step_in / cf_loop;
-                if (v_s0 + u > rail_high || v_s0 + u < rail_low) begin
-                    rail   = (v_s0 + u > rail_high) ? 1 : -1;
-                    rail_v = (rail > 0) ? rail_high : rail_low;
-                    s      = -cf_loop * (u - (rail_v - v_s0)) / ctot;
-                    u      = rail_v - v_s0 - s;
+            // Reset closed: OUT at the reset level, the stack shorted, and Cin
+            // charged from OUT through the switch. SUM is left at V_S0, which
+            // the fitted reset level matches to about 10 uV.
+            if (fs === 1'b1) begin
+                reset_closed = 1'b1;
+                rail         = 0;
+                s            = 0.0;
+                u            = reset_level - v_s0;
+                vout_raw     = reset_level;
+                vout         = reset_level;
+            end else begin
+                // Release. The follower's boost also kicks OUT for some tens
+                // of microseconds here; the model leaves the kick out, because
+                // it has faded well before 0.5 ms after the step, where the
+                // model is compared with the transistors.
+                if (reset_closed) begin
+                    reset_closed = 1'b0;
+                    u            = reset_level + reset_residual - v_s0;
                 end
-            end else begin
-                rail_v = (rail > 0) ? rail_high : rail_low;
-                s = s + cin * step_in / ctot;
-                u = rail_v - v_s0 - s;
-            end
-            if (rail != 0 && ((rail > 0 && s >= 0.0) || (rail < 0 && s <= 0.0))) begin
-                u    = rail_v - v_s0 - ctot * s / cf_loop;
-                s    = 0.0;
-                rail = 0;
-            end
 
-            if (rail == 0) begin
-                // SUM held, y = exp(u/U_T)
-                u = ut * $ln(exp_linear($exp(u / ut), (i_leak - i_fn) / cf_loop, i_fn / cf_loop, dt));
-            end else begin
-                // OUT at the rail, y = exp(s/U_T)
-                s = ut * $ln(exp_linear($exp(s / ut),
-                                        -(i_fn * $exp(-(rail_v - v_s0) / ut) + i_leak) / ctot,
-                                        i_fn / ctot, dt));
-                u = rail_v - v_s0 - s;
-                if ((rail > 0 && s >= 0.0) || (rail < 0 && s <= 0.0)) begin
-                    u    = rail_v - v_s0;
+                // Charge through Cin first, then the stack over the step. A
+                // large input step would otherwise overflow the exponential
+                // solution.
+                if (rail == 0) begin
+                    u = u - cin * step_in / cf_loop;
+                    if (v_s0 + u > rail_high || v_s0 + u < rail_low) begin
+                        rail   = (v_s0 + u > rail_high) ? 1 : -1;
+                        rail_v = (rail > 0) ? rail_high : rail_low;
+                        s      = -cf_loop * (u - (rail_v - v_s0)) / ctot;
+                        u      = rail_v - v_s0 - s;
+                    end
+                end else begin
+                    rail_v = (rail > 0) ? rail_high : rail_low;
+                    s = s + cin * step_in / ctot;
+                    u = rail_v - v_s0 - s;
+                end
+                if (rail != 0 && ((rail > 0 && s >= 0.0) || (rail < 0 && s <= 0.0))) begin
+                    u    = rail_v - v_s0 - ctot * s / cf_loop;
                     s    = 0.0;
                     rail = 0;
                 end
-            end
 
-            // upper pole
-            vout_raw = v_s0 + s + u;
-            vout     = vout_raw + (vout - vout_raw) * upper_decay;
+                if (rail == 0) begin
+                    // SUM held, y = exp(u/U_T)
+                    u = ut * $ln(exp_linear($exp(u / ut), (i_leak - i_fn) / cf_loop, i_fn / cf_loop, dt));
+                end else begin
+                    // OUT at the rail, y = exp(s/U_T)
+                    s = ut * $ln(exp_linear($exp(s / ut),
+                                            -(i_fn * $exp(-(rail_v - v_s0) / ut) + i_leak) / ctot,
+                                            i_fn / ctot, dt));
+                    u = rail_v - v_s0 - s;
+                    if ((rail > 0 && s >= 0.0) || (rail < 0 && s <= 0.0)) begin
+                        u    = rail_v - v_s0;
+                        s    = 0.0;
+                        rail = 0;
+                    end
+                end
+
+                // upper pole
+                vout_raw = v_s0 + s + u;
+                vout     = vout_raw + (vout - vout_raw) * upper_decay;
+            end
         end
     end
 

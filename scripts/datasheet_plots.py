@@ -269,9 +269,31 @@ def write_tables(run, out):
     print(f"wrote {path}")
 
 
+# ----------------------------------------------------------------------------
+# Fast settle
+# ----------------------------------------------------------------------------
+def plot_fast_settle(channel_run, out):
+    """OUT after the falling 300 mV step at tt, with FS high for 100 us and
+    with FS held low, from the fs_step runs of signoff/channel.toml."""
+    figure, axes = new_axes("Falling 300 mV electrode step, tt, extracted channel", "time after the step (ms)",
+                            "OUT (V)")
+    for folder, label in (("tt", "FS high for 100 us"), ("tt_fs_on_0", "FS low")):
+        path = channel_run / "spec/fs_step" / folder
+        meta = read_table(path / "fs_step.meta", names=["vtune", "tstep", "tedge", "tfs", "vstep", "out_before"],
+                          min_rows=1)
+        wave = read_table(path / "fs_step.data", names=["time", "v(out)", "v(fs)"], min_rows=100)
+        axes.plot((wave["time"] - meta["tstep"][0]) * 1e3, wave["v(out)"], label=label)
+    axes.axhline(meta["out_before"][0], color="grey", linestyle=":", linewidth=1, label="level before the step")
+    axes.set_xlim(-0.05, 2.0)
+    axes.legend(fontsize=8)
+    save(figure, out / "plot_fast_settle.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from a sign-off run and the model's record")
     parser.add_argument("--run", type=Path, required=True, help="sign-off run folder of signoff/selkie.toml")
+    parser.add_argument("--channel-run", type=Path, required=True,
+                        help="sign-off run folder of signoff/channel.toml")
     parser.add_argument("--record", type=Path, required=True, help="folder of the model's record")
     parser.add_argument("--out", type=Path, required=True, help="folder for the PNG files")
     arguments = parser.parse_args()
@@ -283,6 +305,7 @@ def main():
         plot_noise(arguments.run, arguments.out)
         plot_frame(arguments.run, arguments.out)
         plot_record(arguments.record, arguments.out)
+        plot_fast_settle(arguments.channel_run, arguments.out)
         write_tables(arguments.run, arguments.out)
     except MeasurementError as error:
         sys.exit(f"datasheet_plots: {error}")

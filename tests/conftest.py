@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # conftest.py   shared synthesized signals for the measurement tests
 # ----------------------------------------------------------------------------
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +11,41 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 CASES = Path(__file__).resolve().parent / "cases"
+
+
+def icarus_command(folder, top, sources):
+    """Icarus build of a model testbench; returns the command that runs it."""
+    binary = folder / f"{top}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(binary), *sources],
+                   check=True, capture_output=True)
+    return ["vvp", "-n", str(binary)]
+
+
+def verilator_command(folder, top, sources):
+    """Verilator build of a model testbench; returns the command that runs it."""
+    subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                    "--top-module", top, "-Mdir", str(folder), "-o", top, *sources],
+                   check=True, capture_output=True)
+    return [str(folder / top)]
+
+
+def read_fit(path):
+    """Scalars, VTUNE by code, and the stack's gate voltages and currents of
+    a model fit file."""
+    scalars, vtune, gate, log_current = {}, {}, [], []
+    for line in path.read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        key, value = line.split()
+        if key.startswith("vtune_"):
+            vtune[int(key[6:])] = float(value)
+        elif key.startswith("stack_vg_"):
+            gate.append(float(value))
+        elif key.startswith("stack_ln_i_"):
+            log_current.append(float(value))
+        else:
+            scalars[key] = float(value)
+    return scalars, vtune, np.array(gate), np.exp(log_current)
 
 
 def bandpass(freq, gain, f_low, f_high):

@@ -32,7 +32,8 @@ def parameters(tmp_path_factory):
                "rail_high": 1.15, "rail_low": 0.05, "f_pole": 9500.0,
                "noise_white": 0.0, "noise_flicker": 0.0, "mux_tau_rise": 110e-9, "mux_tau_fall": 180e-9,
                "mux_slew_rise": 0.6e6, "mux_slew_fall": 0.75e6, "mux_delay_rise": 20e-9,
-               "mux_hold": -0.03, "mux_hold_gain": 0.036, "mux_hold_curve": 0.0, "mux_hold_cube": 0.0}
+               "mux_hold": -0.03, "mux_hold_gain": 0.036, "mux_hold_curve": 0.0, "mux_hold_cube": 0.0,
+               "reset_level": 0.6, "reset_residual": 0.02}
     gate = np.arange(0.3, 1.3, 0.005)
     lines = fit.parameter_lines(scalars, {code: vtune(code) for code in range(32)},
                                 gate, [forward(value) for value in gate])

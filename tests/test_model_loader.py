@@ -48,6 +48,8 @@ def test_complete_file_loads(benches, tmp_path, top):
     ("model_fit_unknown.txt", "unknown key rail_mid"),
     ("model_fit_garbled.txt", "key f_pole is not one key and one number"),
     ("model_fit_zero_tau.txt", "key mux_tau_rise is 0"),
+    ("model_fit_no_residual.txt", "key reset_residual appears 0 times"),
+    ("model_fit_reset_level.txt", "key reset_level (1.5) must lie between the rails"),
 ])
 @pytest.mark.parametrize("top", ["mux_tb", "settle_tb"])
 def test_damaged_file_stops_the_run(benches, tmp_path, top, case, message):

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import icarus_command, read_fit, verilator_command
 from measure import model_fit as fit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,23 +16,6 @@ FIT = CASES / "model_fit_tt.txt"
 SOURCES = [str(ROOT / "model/selkie_model.sv"), str(ROOT / "benches/model/settle_tb.sv")]
 FIRST, SECOND = 13, 9
 RELEASE_S, MOVE_S, PULSE_S = 10e-6, 20e-3, 40e-3
-
-
-def read_fit(path):
-    scalars, vtune, gate, log_current = {}, {}, [], []
-    for line in path.read_text().splitlines():
-        if line.startswith("#"):
-            continue
-        key, value = line.split()
-        if key.startswith("vtune_"):
-            vtune[int(key[6:])] = float(value)
-        elif key.startswith("stack_vg_"):
-            gate.append(float(value))
-        elif key.startswith("stack_ln_i_"):
-            log_current.append(float(value))
-        else:
-            scalars[key] = float(value)
-    return scalars, vtune, np.array(gate), np.exp(log_current)
 
 
 def settled(code):
@@ -43,19 +27,12 @@ def settled(code):
 
 @pytest.fixture(scope="module")
 def icarus(tmp_path_factory):
-    binary = tmp_path_factory.mktemp("icarus") / "settle_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "settle_tb", "-o", str(binary), *SOURCES],
-                   check=True, capture_output=True)
-    return ["vvp", "-n", str(binary)]
+    return icarus_command(tmp_path_factory.mktemp("icarus"), "settle_tb", SOURCES)
 
 
 @pytest.fixture(scope="module")
 def verilator(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("verilator")
-    subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                    "--top-module", "settle_tb", "-Mdir", str(folder), "-o", "settle_tb", *SOURCES],
-                   check=True, capture_output=True)
-    return [str(folder / "settle_tb")]
+    return verilator_command(tmp_path_factory.mktemp("verilator"), "settle_tb", SOURCES)
 
 
 def run(command, folder, *extra):

@@ -16,6 +16,8 @@ Vsrc src 0 dc 0 ac 1
 Rdown  vtune 0   {rdown}
 Rup    vtune vdd {rup}
 
+.include benches/op_check.spice
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -32,6 +32,7 @@ module crosstalk_tb;
     for (genvar k = 0; k < CHANNELS; k++) begin : channels
         selkie_channel #(.STEP_NS(1000.0), .NOISE(1'b0)) channel (
             .rst_n (rst_n),
+            .fs    (1'b0),
             .vin   (vin[k]),
             .code  (code),
             .vout  (vout[k])

@@ -29,6 +29,7 @@ module record_tb;
     for (genvar k = 0; k < CHANNELS; k++) begin : channels
         selkie_channel #(.STEP_NS(1000.0), .SEED(k + 1)) channel (
             .rst_n (rst_n),
+            .fs    (1'b0),
             .vin   (vin[k]),
             .code  (code),
             .vout  (vout[k])

@@ -16,6 +16,7 @@ module settle_tb;
 
     selkie_channel #(.STEP_NS(STEP_NS), .NOISE(1'b0)) channel (
         .rst_n (rst_n),
+        .fs    (1'b0),
         .vin   (vin),
         .code  (code),
         .vout  (vout)

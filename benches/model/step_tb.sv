@@ -21,6 +21,7 @@ module step_tb;
     // Transistors are silent in a transient, so the model is too.
     selkie_channel #(.STEP_NS(STEP_NS), .NOISE(1'b0)) channel (
         .rst_n (rst_n),
+        .fs    (1'b0),
         .vin   (vin),
         .code  (code),
         .vout  (vout)

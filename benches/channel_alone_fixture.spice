@@ -4,10 +4,13 @@
 * The deck sets vdd, vref and vtune_set, and drives src and fs.
 
 * supplies and bias
-Vdd     vdd     0      {vdd}
-Vvref   vrefs   0      {vref}
+* With powerup = 1 they rise from zero over tramp from the transient's
+* start; the operating point then has them all at zero.
+.param powerup=0 tramp=20u
+Vdd     vdd     0      pwl(0 {vdd*(1-powerup)} {tramp} {vdd})
+Vvref   vrefs   0      pwl(0 {vref*(1-powerup)} {tramp} {vref})
 Rvref   vrefs   vref   100
-Ibias   ibias   0      1u
+Ibias   ibias   0      pwl(0 {1u*(1-powerup)} {tramp} 1u)
 Ribias  ibias   0      100meg
 
 * VBP and VBN lines, sized as in the bias cell

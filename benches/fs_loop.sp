@@ -22,7 +22,6 @@ if best_vtune lt 0
   echo "no tune voltage gives an output DC within 0.45 to 0.85 V"
   quit 1
 end
-echo "vtune_v = $&best_vtune"
 
 * The reset closes SUM onto OUT, so the loop is driven from VREF with the
 * electrode at AC ground and read as v(sum) / (v(vref) - v(sum)), as in the
@@ -36,6 +35,7 @@ set op_check_nodes = ( out xch.xota.second )
 .include benches/op_check.spice
 
 .control
+echo "vtune_v = $&best_vtune"
 op
 echo "out_reset_v = $&v(out)"
 alter @vsrc[acmag] = 0

@@ -48,8 +48,9 @@ The crossings are the following.
      - fast devices with large Cf and Cm
 
 The benches are ac and tune (channel, tune generator and bias), offset,
-loop_channel, loop_buffer and buffer_step (the buffer's rising step), each
-at every crossing. The system bench is no single block's and is run once,
+loop_channel, loop_buffer, buffer_step (the buffer's rising step), and
+fs_step and fs_loop (fast settle on the channel alone), each at every
+crossing. The system bench is no single block's and is run once,
 at fast_hot_low. ``make crossings`` runs them all with
 ``signoff run runs/crossings.toml --only spec -j 1``, and
 ``make crossings CROSSINGS_JOBS=3`` three at a time. That configuration
@@ -70,9 +71,9 @@ headroom, which is the project's own.
 
 The results of the crossings run of this revision (``signoff run
 runs/crossings.toml --only spec -j 3``, the command of ``make crossings``
-with three benches at a time) are listed in the table below. Its spec check
-passed 11 of 11 items in 8 min 43 s, with a model bench sharing the
-machine at first.
+with three benches at a time, at f88d0ef with the fast-settle rows added)
+are listed in the table below. Its spec check passed 15 of 15 items in
+15 min 14 s, with a CI run sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -87,16 +88,16 @@ machine at first.
    * - Gain at 1 kHz
      - ac
      - 39.0 to 40.5 dB
-     - 39.92 dB
-     - 39.94 dB
-     - 39.89 dB
+     - 39.88 dB
+     - 39.90 dB
+     - 39.85 dB
 
    * - Upper -3 dB cutoff
      - ac
      - 7 to 14 kHz
-     - 11.85 kHz
-     - 11.79 kHz
-     - 9.59 kHz
+     - 11.83 kHz
+     - 11.74 kHz
+     - 9.58 kHz
 
    * - Input-pair tail headroom
      - ac
@@ -108,51 +109,51 @@ machine at first.
    * - Code nearest 10 Hz (its f_lc)
      - ac
      - none
-     - 9 (8.52 Hz)
-     - 15 (9.72 Hz)
-     - 10 (10.89 Hz)
+     - 9 (8.49 Hz)
+     - 15 (9.67 Hz)
+     - 10 (10.85 Hz)
 
    * - Lowest f_lc over the codes
      - tune
      - at most 12 Hz
-     - 0.577 Hz
-     - 0.158 Hz
-     - 0.720 Hz
+     - 0.604 Hz
+     - 0.156 Hz
+     - 0.734 Hz
 
    * - Highest f_lc over the codes
      - tune
      - at least 200 Hz
-     - 412.3 Hz
-     - 387.6 Hz
-     - 444.0 Hz
+     - 410.4 Hz
+     - 385.9 Hz
+     - 442.4 Hz
 
    * - Largest step between adjacent codes
      - tune
      - at most 1.6
-     - 1.531
+     - 1.530
      - 1.474
-     - 1.463
+     - 1.462
 
    * - Output offset, untrimmed
      - offset
      - reported
-     - 13.31 mV
+     - 13.26 mV
      - 0.06 mV
-     - 8.63 mV
+     - 8.59 mV
 
    * - Phase margin, channel loop
      - loop_channel
      - at least 60 deg
-     - 91.2 deg
-     - 91.4 deg
-     - 91.5 deg
+     - 93.2 deg
+     - 93.2 deg
+     - 93.5 deg
 
    * - Phase margin, output buffer
      - loop_buffer
      - at least 60 deg
-     - 81.8 deg
+     - 81.7 deg
      - 82.8 deg
-     - 88.3 deg
+     - 88.2 deg
 
    * - Overshoot of the buffer's rising step
      - buffer_step
@@ -161,10 +162,38 @@ machine at first.
      - 0.042 mV
      - 0.002 mV
 
+   * - OUT 1 ms after a 300 mV step, fast settle
+     - fs_step
+     - within 50 mV
+     - 12.0 mV
+     - 21.1 mV
+     - 19.5 mV
+
+   * - The same with no step
+     - fs_step
+     - within 50 mV
+     - 10.8 mV
+     - 19.9 mV
+     - 18.0 mV
+
+   * - Power-up with FS high, 0.9 ms after FS falls
+     - fs_step
+     - within 50 mV
+     - 13.2 mV
+     - 22.3 mV
+     - 21.0 mV
+
+   * - Reset loop margin, from 0 Ohm and from the electrode
+     - fs_loop
+     - at least 45 deg
+     - 66.9, 79.8 deg
+     - 74.9, 88.0 deg
+     - 54.6, 87.7 deg
+
    * - Chain gain, channels 0 to 3
      - system
      - 39.0 to 40.5 dB
-     - 39.91, 39.87, 39.91, 39.87 dB
+     - 39.87, 39.82, 39.87, 39.83 dB
      - not run
      - not run
 
@@ -178,7 +207,7 @@ machine at first.
    * - Supply power
      - system
      - reported
-     - 69.3 uW
+     - 75.8 uW
      - not run
      - not run
 
@@ -193,17 +222,20 @@ reported here without a limit.
 No block stopped working and no figure missed its limit at any crossing.
 The smallest margins are these:
 
-- The step between adjacent codes at fast_hot_low is 1.531 against the
+- The step between adjacent codes at fast_hot_low is 1.530 against the
   limit of 1.6. It is set by the junction leakage that the stack carries at
   70 C, as explained below.
-- The upper cutoff at fast_slow_passives is 9.59 kHz, 2.59 kHz above its
+- The upper cutoff at fast_slow_passives is 9.58 kHz, 2.58 kHz above its
   lower limit. It is the lowest of the three, with the high MIM corner on
-  the Miller capacitor at 70 C. The highest, 11.85 kHz at fast_hot_low,
-  keeps 2.15 kHz under the upper limit.
+  the Miller capacitor at 70 C. The highest, 11.83 kHz at fast_hot_low,
+  keeps 2.17 kHz under the upper limit.
+- The reset loop's margin from a 0 Ohm source at fast_slow_passives is
+  54.6 deg against 45, the lowest of the crossings, with the high MIM
+  corner on both Miller capacitors.
 - The tail headroom at slow_fast_passives is 0.218 V, the same as at the
   locked slow_cold corner within 0.1 mV. It is set by the slow, cold pfet
   thresholds at 1.62 V, not by the passives.
-- The buffer's phase margin at fast_hot_low is 81.8 deg on the drawn
+- The buffer's phase margin at fast_hot_low is 81.7 deg on the drawn
   buffer, whose compensation capacitor grew from 45 um to 48 um a side;
   the schematic buffer of the previous revision gave 79.3 deg there.
 

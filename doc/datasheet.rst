@@ -156,9 +156,9 @@ the model is compared with.
    * - Gain at 1 kHz, extracted channel
      - at least 39, at most 40.5
      - dB
-     - 39.93
      - 39.89
-     - 39.93
+     - 39.86
+     - 39.89
      -
      - extracted channel, tune_dac, bias and mux4
      - met
@@ -192,45 +192,45 @@ the model is compared with.
    * - Upper -3 dB cutoff, extracted channel
      - at least 7000, at most 14000
      - Hz
-     - 1.077e+04
-     - 9483
-     - 1.195e+04
+     - 1.073e+04
+     - 9443
+     - 1.193e+04
      -
      - extracted channel, tune_dac, bias and mux4
      - met
    * - THD, 2 mVpp at 1 kHz on 300 mV DC, last 10 ms of 100 ms
      - at most 1
      - %
-     - 0.1712
-     - 0.1954
-     - 0.1295
+     - 0.1706
+     - 0.1947
+     - 0.1296
      -
      - extracted channel, tune_dac, bias and mux4
      - met
    * - THD, 4 mVpp at 1 kHz on 300 mV DC, last 10 ms of 100 ms
      - at most 1
      - %
-     - 0.1342
-     - 0.5667
-     - 0.1011
+     - 0.1339
+     - 0.5492
+     - 0.1012
      -
      - extracted channel, tune_dac, bias and mux4
      - met (stretch)
    * - Lowest f_lc over the codes
      - at most 12
      - Hz
-     - 0.1479
-     - 0.1301
-     - 0.5962
+     - 0.1467
+     - 0.1288
+     - 0.6228
      -
      - extracted channel, tune_dac, bias and mux4
      - met
    * - Highest f_lc over the codes
      - at least 200
      - Hz
-     - 420.9
-     - 440.3
-     - 412.9
+     - 419.2
+     - 438.8
+     - 411
      -
      - extracted channel, tune_dac, bias and mux4
      - met
@@ -239,14 +239,14 @@ the model is compared with.
      -
      - 1.426
      - 1.471
-     - 1.53
+     - 1.529
      -
      - extracted channel, tune_dac, bias and mux4
      - met
    * - Each channel's gain from electrode to lead, typical
      - at least 39, at most 40.5
      - dB
-     - 39.84 to 39.89
+     - 39.8 to 39.85
      -
      -
      -
@@ -255,25 +255,25 @@ the model is compared with.
    * - Each channel's gain from electrode to lead
      - at least 39, at most 40.5
      - dB
-     - 39.84 to 39.89
-     - 39.78 to 39.85
-     - 39.88 to 39.92
+     - 39.8 to 39.85
+     - 39.75 to 39.81
+     - 39.83 to 39.88
      -
      - extracted channel, tune_dac, bias, mux4 and outbuf
      - met
    * - Crosstalk between consecutive channels, sampled two thirds into the slot
      - at most 1
      - %
-     - 0.04832
-     - 0.05431
-     - 0.108
+     - 0.04576
+     - 0.05301
+     - 0.1043
      -
      - extracted channel, tune_dac, bias, mux4 and outbuf
      - met
    * - Supply power, whole circuit
      - at most 180
      - uW
-     - 76.55
+     - 83.77
      -
      -
      -
@@ -282,18 +282,18 @@ the model is compared with.
    * - Phase margin of the channel's feedback loop
      - at least 60
      - deg
-     - 91.51
-     - 91.77
-     - 91.16
+     - 93.41
+     - 93.54
+     - 93.18
      -
      - extracted channel, tune_dac, bias and mux4
      - met
    * - Phase margin of the output buffer into the 10 pF lead
      - at least 60
      - deg
-     - 85.92
-     - 89.39
-     - 81.84
+     - 85.89
+     - 89.36
+     - 81.8
      -
      - extracted channel, tune_dac, bias, mux4 and outbuf
      - met
@@ -303,7 +303,7 @@ the model is compared with.
      -
      -
      -
-     - 39.92 to 39.93 (tt, 10 samples)
+     - 39.88 to 39.89 (tt, 10 samples)
      - extracted channel, tune_dac, bias and mux4
      - met
    * - Lowest f_lc under mismatch
@@ -312,7 +312,7 @@ the model is compared with.
      -
      -
      -
-     - 0.1062 to 0.1666 (tt, 10 samples)
+     - 0.1016 to 0.1514 (tt, 10 samples)
      - extracted channel, tune_dac, bias and mux4
      - met
    * - Highest f_lc under mismatch
@@ -321,7 +321,7 @@ the model is compared with.
      -
      -
      -
-     - 380.3 to 453.2 (tt, 10 samples)
+     - 381.7 to 456.2 (tt, 10 samples)
      - extracted channel, tune_dac, bias and mux4
      - met
    * - Output offset, untrimmed, reported as mean and 3 sigma
@@ -330,15 +330,15 @@ the model is compared with.
      -
      -
      -
-     - -1.476 to 1.352 (tt, 3sigma of 20 samples)
+     - -1.177 to 1.599 (tt, 3sigma of 20 samples)
      - extracted channel, tune_dac, bias and mux4
      - measured (stretch)
    * - Model f_lc against the transistors at three codes
      - at most 15
      - %
-     - 1.379
-     - 1.503
-     - 3.092
+     - 1.373
+     - 1.507
+     - 3.071
      -
      - model against the extracted channel
      - met on the schematic
@@ -414,6 +414,24 @@ the model is compared with.
      -
      - model against the extracted mux4 and outbuf
      - missed on the schematic
+   * - Model against the transistors after fast settle, 0.5 to 2 ms after the step
+     - at most 2
+     - mV
+     - 0.1064
+     - 0.07512
+     - 0.1133
+     -
+     - model against the extracted channel, tune_dac, bias and mux4
+     - met on the schematic
+   * - The same with the fitted residual left out or doubled, the smaller
+     - at least 2
+     - mV
+     - 23.18
+     - 15.98
+     - 35.06
+     -
+     - model against the extracted channel, tune_dac, bias and mux4
+     - met on the schematic
    * - Overshoot of the buffer's rising step over its settled level
      - at most 2
      - mV
@@ -447,9 +465,144 @@ signoff/channel.toml.
    * - Gain at 1 kHz, extracted channel
      - at least 39, at most 40.5
      - dB
-     - 39.92
+     - 39.88
+     - 39.86
      - 39.89
-     - 39.94
+     -
+     - extracted channel
+     - met
+   * - OUT 1 ms after a 300 mV electrode step with fast settle, from its level before
+     - at least -50, at most 50
+     - mV
+     - 23.98
+     - 17.05
+     - 24.26
+     -
+     - extracted channel
+     - met
+   * - Lowest OUT after FS falls
+     - at least 0.45
+     - V
+     - 0.6083
+     - 0.6076
+     - 0.6085
+     -
+     - extracted channel
+     - met
+   * - Highest OUT after FS falls
+     - at most 0.95
+     - V
+     - 0.7701
+     - 0.7634
+     - 0.7816
+     -
+     - extracted channel
+     - met
+   * - OUT 1 ms after the same step with FS held low, from its level before
+     - at least 50
+     - mV
+     - 724
+     - 504
+     - 942
+     -
+     - extracted channel
+     - met
+   * - OUT 1 ms after a fast-settle pulse with no step, from its level before
+     - at least -50, at most 50
+     - mV
+     - 22.6
+     - 15.51
+     - 23.05
+     -
+     - extracted channel
+     - met
+   * - Lowest OUT after FS falls, no step
+     - at least 0.45
+     - V
+     - 0.6083
+     - 0.6076
+     - 0.6085
+     -
+     - extracted channel
+     - met
+   * - Highest OUT after FS falls, no step
+     - at most 0.95
+     - V
+     - 0.7701
+     - 0.7634
+     - 0.7816
+     -
+     - extracted channel
+     - met
+   * - OUT 0.9 ms after FS falls at power-up with FS high, from its operating point
+     - at least -50, at most 50
+     - mV
+     - 25.33
+     - 18.56
+     - 25.45
+     -
+     - extracted channel
+     - met
+   * - Lowest OUT after FS falls, power-up with FS high
+     - at least 0.45
+     - V
+     - 0.6083
+     - 0.6081
+     - 0.6085
+     -
+     - extracted channel
+     - met
+   * - Highest OUT after FS falls, power-up with FS high
+     - at most 0.95
+     - V
+     - 0.7701
+     - 0.7634
+     - 0.7816
+     -
+     - extracted channel
+     - met
+   * - VTUNE's largest move from its level, 10 us after FS falls to the end
+     - at most 0.1
+     - mV
+     - 0.02319
+     - 0.01886
+     - 0.01774
+     -
+     - extracted channel
+     - met
+   * - VBN's largest move from its level, 10 us after FS falls to the end
+     - at most 1
+     - mV
+     - 0.1161
+     - 0.08495
+     - 0.1125
+     -
+     - extracted channel
+     - met
+   * - OUT peak to peak over the last 20 us of fast settle
+     - at most 1
+     - mV
+     - 0.0002
+     - 0.0002
+     - 0.0002
+     -
+     - extracted channel
+     - met
+   * - Phase margin with the reset closed, from the electrode and from 0 Ohm
+     - at least 45
+     - deg
+     - 69.34 to 101.3
+     - 55.64 to 84.43
+     - 67.83 to 80.85
+     -
+     - extracted channel
+     - met
+   * - On-resistance of the reset at VREF
+     - at most 1
+     - kOhm
+     - 0.3461
+     - 0.6134
+     - 0.2652
      -
      - extracted channel
      - met
@@ -479,18 +632,45 @@ checks each one's DRC, LVS, extraction and area.
      -
      - 1.426
      - 1.471
-     - 1.53
+     - 1.529
      -
      - extracted channel, tune_dac, bias and mux4
      - met
    * - Phase margin of the output buffer into the 10 pF lead, drawn buffer
      - at least 60
      - deg
-     - 85.92
-     - 89.39
-     - 81.84
+     - 85.89
+     - 89.36
+     - 81.8
      -
      - extracted channel, tune_dac, bias, mux4 and outbuf
+     - met
+   * - Leakage of the open reset at SUM, SUM and OUT at VREF
+     - at least -1.5, at most 1.5
+     - fA
+     -
+     -
+     - 0.003469 to 0.003469
+     -
+     - schematic of the reset switch alone, kit devices at its drawn sizes
+     - met
+   * - tune_step with SUM 1.5 mV above the reset's p-well
+     - at most 1.6
+     -
+     -
+     -
+     - 1.54 to 1.541
+     -
+     - extracted channel, tune_dac, bias and mux4
+     - met
+   * - tune_step with SUM 1.5 mV below the reset's p-well
+     - at most 1.6
+     -
+     -
+     -
+     - 1.518 to 1.519
+     -
+     - extracted channel, tune_dac, bias and mux4
      - met
    * - Overshoot of the drawn buffer's rising step over its settled level
      - at most 2
@@ -531,7 +711,7 @@ Note the following about these figures.
 ========
 
 The largest step between adjacent codes from 12 Hz to 200 Hz is 1.426,
-1.471 and 1.530 at tt, slow_cold and fast_hot (tune_step row of section 4,
+1.471 and 1.529 at tt, slow_cold and fast_hot (tune_step row of section 4,
 extracted blocks). Junction leakage at the
 summing node must be carried by the stack in its saturating direction, so
 every code's f_lc falls by a constant c = (I_A + I_M/2)/(U_T 2 pi Cf), where
@@ -858,6 +1038,13 @@ A code that changes without a reset is followed through the stack's own slow
 transient, as on the transistors. An undriven rst_n holds the channel in
 reset.
 
+With fs high out of reset the output sits at reset_level and the stack is
+shorted, so an input step moves nothing. At the fall of fs the output steps
+to reset_level + reset_residual and then follows the stack. An X or Z on fs
+while rst_n is high stops the simulation with $fatal in Icarus, as an
+unknown code does, and tests/test_model_fs.py shows Icarus and Verilator
+giving the same output through a fast-settle pulse.
+
 8.5 Fit
 -------
 
@@ -1092,8 +1279,10 @@ The rows of the project's own below run on the extracted channel alone
 9 mV steps), at every corner. A falling 300 mV electrode step is applied,
 FS is high for 100 us from 1 us after it, and OUT 1 ms after the step is
 compared with its level before the step. The same run with no step judges
-the release alone, and with FS held low it shows that the mode is needed.
-Their figures are in the channel table of section 4.
+the release alone, with FS held low it shows that the mode is needed, and
+with the supplies, VREF and IBIAS rising from zero over 20 us while FS is
+already high it judges power-up in the mode (FS then falls 211 us after the
+start). Their figures are in the channel table of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -1107,9 +1296,17 @@ Their figures are in the channel table of section 4.
    * - fs_recovery_low, fs_recovery_high, fs_release_low, fs_release_high
      - 0.45 V to 0.95 V
      - OUT after FS falls, the range that mux4 and outbuf are specified for
+   * - fs_powerup, fs_powerup_low, fs_powerup_high
+     - within 50 mV, and 0.45 V to 0.95 V
+     - OUT 0.9 ms after FS falls at power-up with FS high, from the
+       channel's operating point, and its range after FS falls
    * - fs_recovery_needs_mode
      - at least 50 mV
      - the same step with FS held low
+   * - fs_vtune, fs_vbn
+     - at most 0.1 mV and 1 mV
+     - largest move of VTUNE and of VBN from 10 us after FS falls, the
+       lines that every channel, the tune generator and the buffer share
    * - fs_ripple
      - at most 1 mV
      - OUT peak to peak over the last 20 us of the reset
@@ -1124,11 +1321,16 @@ Their figures are in the channel table of section 4.
 In the CI run OUT stands 17.0 to 24.3 mV above its level 1 ms after the
 step (15.5 to 23.0 mV with no step), from the switch's charge on Cf, and
 that residual then decays through the stack. When FS falls the fading
-boost lifts OUT to 0.76 to 0.78 V for some tens of microseconds. With FS
-held low OUT is still 504 to 942 mV off at 1 ms. The reset loop's margin is
+boost lifts OUT to 0.76 to 0.78 V for some tens of microseconds. At
+power-up with FS high OUT stands 18.6 to 25.4 mV off its operating point.
+With FS held low OUT is still 504 to 942 mV off at 1 ms. From 10 us after
+FS falls VTUNE moves by at most 0.023 mV and VBN by at most 0.116 mV. The reset loop's margin is
 55.6 to 69.3 degrees from 0 Ohm and 80.9 to 101.3 degrees from the
 electrode. ``make step`` also runs the fast-settle bench at tt and
-slow_cold and reports the time until OUT is back within 50 mV of its level.
+slow_cold and reports the time until OUT is back within 50 mV of its level
+for good: 0.143 ms at both corners (its fast-settle part, run at f88d0ef,
+extracted channel), against 1.76 s and 1.54 s to within 10 mV without fast
+settle (table above).
 
 .. image:: plot_fast_settle.png
 
@@ -1183,12 +1385,13 @@ recover (rising step at slow_cold and fast_hot, schematic channel).
 The open switch's leakage is measured on the switch alone, with the drawn
 sizes and kit devices, at fast_hot at 1.62 V and 1.98 V (reset_leakage
 bench of signoff/periphery.toml). With SUM and OUT at VREF it is
-LEAK_MID fA. With SUM 1.5 mV above or below its p-well (the OTA's offset at
-3 sigma) it is LEAK_ABOVE fA and LEAK_BELOW fA, and with OUT at 0.45 V
-LEAK_LOW fA. The same bench runs the tune sweep again on the extracted
+0.003 fA. With SUM 1.5 mV above or below its p-well (the OTA's offset at
+3 sigma) it is 5.70 fA and -5.92 fA (out of SUM), and with OUT at 0.45 V
+3.19 fA, the same at both supplies. The same bench runs the tune sweep again on the extracted
 channel, tune generator, bias and mux4 with the switch's p-well held
-1.5 mV either side of SUM, and tune_step reads STEP_ABOVE and STEP_BELOW
-at 1.98 V against its limit of 1.6.
+1.5 mV either side of SUM, and tune_step reads 1.540 with SUM above the
+well and 1.518 with SUM below it at 1.98 V (1.541 and 1.519 at 1.62 V),
+against its limit of 1.6 and 1.529 with no offset (tune_step row).
 
 The model gains the input fs (section 8): while it is high the output is
 reset_level, and at its fall the output steps by reset_residual and then
@@ -1411,8 +1614,8 @@ frames of the system bench at tt (power row of section 4). The sequencer
 runs in Verilator during that bench and draws no current there, so its
 power is taken from the flow bench, 0.85 uW at 960 kHz at tt (power_uw of
 the flow bench in the CI run, OpenSTA on the routed block with the tt
-library and the activity of a 5-bit counter). With the 76.55 uW of the
-system bench this gives 77.4 uW for the whole IP at tt, against the
+library and the activity of a 5-bit counter). With the 83.77 uW of the
+system bench this gives 84.6 uW for the whole IP at tt, against the
 specification's 180 uW. The block budgets below are
 design targets of the typical corner and were not measured one by one.
 
@@ -1442,9 +1645,12 @@ crossings that the supply, temperature and passive ranges allow beyond the
 three corners: fast and hot at 1.62 V, slow and cold with low passives, and
 fast and hot at 1.98 V with high passives (``make crossings``). Every
 figure met its limit. The smallest margin is the step between adjacent
-codes at fast, 70 C and 1.62 V, 1.531 against 1.6. The buffer's rising
-step overshoots by at most 0.051 mV there. The document Corner crossings
-holds the figures.
+codes at fast, 70 C and 1.62 V, 1.530 against 1.6. The buffer's rising
+step overshoots by at most 0.051 mV there. Fast settle holds at every
+crossing too: OUT within 22.3 mV of its level after the step, the release
+and power-up with FS high, and the reset loop's margin at least 54.6 deg
+(fast, 70 C, 1.98 V, high passives, from 0 Ohm). The document Corner
+crossings holds the figures.
 
 13 What is not covered
 ======================

@@ -423,9 +423,10 @@ eased.
        redrawn with the reset: OUT, VTUNE, VREF, VBP, VBN and FS on its
        bottom edge, IN alone on its top edge, VDD and VSS as met1 straps
        from edge to edge, and the supply risers on met4.
-     - The drawings in signoff/channel.toml and signoff/periphery.toml. A
-       DRC run (signoff's Magic and KLayout decks) on two channels side by
-       side and on a channel beside its mirror image found no error. The
+     - The drawings in signoff/channel.toml and signoff/periphery.toml, and
+       ``make abut`` in CI: signoff's DRC (Magic and the KLayout deck) on
+       two channels side by side and on a channel beside its mirror image
+       (runs/abut_pair.toml, runs/abut_mirror.toml) finds no error. The
        macro's own DRC and LVS come with the macro.
    * - R33
      - The follower's deep n-well junctions are modelled nowhere, and the

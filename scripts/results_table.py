@@ -66,7 +66,13 @@ def read_rows(path):
 # Rows whose figure judges the model against one part of what its bench
 # simulated.
 MODEL_ROWS = {"model_flc": ("channel",), "model_mux": ("mux4", "outbuf"),
-              "model_mux_sensitivity": ("mux4", "outbuf")}
+              "model_mux_sensitivity": ("mux4", "outbuf"),
+              "model_fs": ("channel", "tune_dac", "bias", "mux4"),
+              "model_fs_sensitivity": ("channel", "tune_dac", "bias", "mux4")}
+
+# Rows whose figure comes from a deck of kit devices that the command bench
+# runs beside the blocks it lists.
+DEVICE_ROWS = {"reset_leakage": "schematic of the reset switch alone, kit devices at its drawn sizes"}
 
 
 def cell_states(text):
@@ -96,6 +102,8 @@ def join(names):
 def netlist(spec, bench, row=None):
     """What the bench's runs simulated, block by block, or no analog block.
     A model row names the blocks that its figure compares with."""
+    if row in DEVICE_ROWS:
+        return DEVICE_ROWS[row]
     decks = sorted((spec / bench).glob("*/cells.spice")) if bench else []
     if not decks:
         return ""

@@ -18,8 +18,8 @@ XRF   SUM OUT VTUNE VSS pseudores
 * Two fingers with SUM on their shared middle diffusion. Their p-well is
 * isolated in a deep n-well on VDD and tied to VREF, so the junction at SUM
 * sits within the OTA's offset of zero bias and adds almost no leakage to
-* the stack's budget. With its body on VSS the same switch adds 12 Hz to
-* the cutoff at fast_hot.
+* the stack's budget. With its body on VSS the same switch adds about
+* 12 Hz to the cutoff at fast_hot (Design review, section 3, P13).
 XRS1  OUT FS SUM VREF sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29
 XRS2  SUM FS OUT VREF sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 

@@ -71,7 +71,7 @@ headroom, which is the project's own.
 
 The results of the crossings run of this revision (``signoff run
 runs/crossings.toml --only spec -j 3``, the command of ``make crossings``
-with three benches at a time, at f88d0ef with the fast-settle rows added)
+with three benches at a time, on the benches and configuration of c0c3563)
 are listed in the table below. Its spec check passed 15 of 15 items in
 15 min 14 s, with a CI run sharing the machine.
 

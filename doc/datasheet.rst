@@ -1272,7 +1272,8 @@ diffusion, in their own p-well on VREF inside a deep n-well on VDD. In
 normal operation SUM sits within the OTA's offset of VREF, so the
 switch's junction at SUM is at about zero bias and adds almost nothing to
 the stack's leakage. With its body on VSS the same switch would add about
-12 Hz to the low cutoff at fast_hot.
+12 Hz to the low cutoff at fast_hot (a plan review's run on the extracted
+channel, Design review, section 3, P13).
 
 The rows of the project's own below run on the extracted channel alone
 (signoff/channel.toml, bias from kit devices, tune voltage nearest 10 Hz in

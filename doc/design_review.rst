@@ -533,7 +533,9 @@ eased.
      - fs_recovery, fs_release and their range rows at every corner.
    * - P13
      - The reset switch's junction at SUM takes the whole leakage budget
-       unless it sits at zero bias.
+       unless it sits at zero bias: a 4/0.15 nfet with its body on VSS
+       adds 11.8 Hz to the low cutoff's leakage offset at fast_hot, on the
+       extracted channel, and rails OUT.
      - high
      - An nfet in its own p-well on VREF inside a deep n-well, with two
        fingers sharing SUM. The nfet alone carries the reset: SUM and OUT

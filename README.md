@@ -355,10 +355,10 @@ the sequencer in d_cosim) at the typical corner:
 CI (.ci/run) installs the Python packages, builds the sequencer's d_cosim
 library and the layout from source with the project's own layout checks,
 runs the channel's abutment DRC (`make abut`) and the tests, and then
-`signoff run` on each configuration in signoff/. A CI run at f88d0ef,
-with the fast-settle rows but before the power-up rows, took 28 min 6 s on
-8 cores from a clean clone with an empty HOME, while a corner-crossings run
-shared the machine.
+`signoff run` on each configuration in signoff/. The CI run behind the
+tables of section 1, at c0c3563, took 26 min 6 s on 8 cores from a clean
+clone with an empty HOME, of which the spec and fault checks of
+signoff/selkie.toml took 681 s and 468 s.
 signoff/channel.toml and signoff/periphery.toml sign off (SIGNOFF PASS).
 signoff/selkie.toml ends SIGNOFF OPEN: every row of the specification is
 met, and the one row that misses, the project's own sensitivity row of the

@@ -24,8 +24,12 @@ supply and resistor corner drop out of the map from code to f_lc, so one
 code range covers 12 Hz to 200 Hz at every corner.
 
 No block is self-biased. Every bias current is mirrored from IBIAS, which
-comes from the chip's own reference, so the IP has no start-up state and
-the datasheet has no start-up row.
+comes from the chip's own reference. At power-up each channel's summing
+node starts away from its level, so FS must be held high while VDD, VREF
+and IBIAS rise, as the fs_powerup rows do (section 9.1). With FS low,
+power-up fails to settle: every channel's output sits at its high rail
+until the stack has returned the summing node, as long as after an
+electrode step (section 9).
 
 Every figure below names the run that made it and its netlist. "Extracted"
 means the Magic extraction (capacitance only) of every drawn block that the
@@ -79,7 +83,7 @@ The IP has the following pins. Digital pins swing from VSS to VDD.
      - asynchronous reset, active low, holds every enable low
    * - FS
      - digital in
-     - low
+     - low, high during power-up (section 9.1)
      - fast settle, active high: closes every channel's reset (section 9.1)
    * - OUT
      - analog out
@@ -1663,7 +1667,8 @@ crossings holds the figures.
   because the macro that joins the blocks is not drawn yet. The channel's
   abutment is checked by DRC on two channels side by side, not yet in a
   drawn macro.
-- Start-up is not shown, because no block is self-biased.
+- Power-up is shown with FS high only. With FS low, power-up fails: every
+  channel rails for as long as after an electrode step.
 - signoff's DRC runs no antenna and no density rules, and codes no
   capm.10. The project's own checks stand in for capm.10 and antennas on
   every drawn block (section 10). Density is not checked.

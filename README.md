@@ -28,7 +28,8 @@ Fast settle (FS high) closes a reset switch across each channel's Cf, so
 that the OTA holds SUM and OUT together at VREF plus its own offset. A
 channel that an electrode step has driven onto its rail is back within
 50 mV of its level 1 ms after the step with FS high for 100 us, where it
-otherwise takes more than a second.
+otherwise takes more than a second. FS must also be held high while VDD,
+VREF and IBIAS rise at power-up.
 
 ## 1 Results
 
